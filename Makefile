@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test channel channel-flowing check logic-reset logic-cases plots clean
+.PHONY: all netlists logic test channel channel-flowing channel-waveforms channel-floor check logic-reset logic-cases plots clean
 .NOTPARALLEL:
 
 all: netlists logic
@@ -66,8 +66,10 @@ channel: all
 
 # sign-off of every configuration, then the open items
 check: all test
-	signoff run signoff/boostfold.toml
-	signoff run signoff/blocks.toml
+	@for config in signoff/boostfold.toml signoff/blocks.toml; do \
+	  began=$$(date +%s); signoff run $$config; status=$$?; \
+	  echo "check: $$config took $$(( $$(date +%s) - began )) s"; [ $$status -eq 0 ] || exit $$status; \
+	done
 	@echo "signoff/pending:"; cat signoff/pending
 
 # reset test in Icarus, on the RTL and on the synthesised netlist
@@ -93,3 +95,12 @@ plots:
 # whole channel with the input still flowing at the end capture (recorded, not in CI)
 channel-flowing: all
 	signoff sim signoff/blocks.toml channel_flowing --corner tt --out build/run/channel_flowing
+
+# whole channel at tt with 0.55 uA and with a train of 15 fC pulses (recorded, not in CI)
+channel-waveforms: all
+	signoff sim signoff/blocks.toml channel_current --corner tt --out build/run/channel_current
+	signoff sim signoff/blocks.toml channel_pulses --corner tt --out build/run/channel_pulses
+
+# numerical floor of the coupling figure: the clean case again at half the maximum step (not in CI)
+channel-floor: all
+	signoff sim signoff/blocks.toml channel_floor --corner tt --out build/run/channel_floor

@@ -21,9 +21,9 @@ cdet in 0 2p
 ileak in 0 1n
 
 * clock running, reset released, no window
-vclk clk_src 0 pulse(0 {vddd} 20n 1n 1n 24n 50n)
+vclk clk_src 0 pulse(0 {vddd} 20n 0.1n 0.1n 24.9n 50n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
+vrst rst_src 0 pwl(0 0 100n 0 100.1n {vddd})
 rrst rst_src rst_n 50
 vint int_src 0 0
 rint int_src integrate 50
@@ -46,9 +46,11 @@ cout9 overload 0 10f
 cout10 data_valid 0 10f
 cout11 sample_req 0 10f
 
-* The whole channel runs with trap and reltol=1e-3, as in the channel bench.
-.option reltol=1e-3 method=trap itl4=100
-.tran 1n 3u
+* Run the whole channel as the channel bench does
+* Edges of 0.1 ns, gear at reltol=1e-3 and a 0.2 ns maximum step keep the standard cells' Newton
+* iterates bounded.
+.option reltol=1e-3 method=gear
+.tran 1n 3u 0 0.2n
 .save i(vdda) i(vddd)
 
 .control

@@ -9,7 +9,7 @@ module fold_logic #(
     input  logic       integrate,
     input  logic       sample_ack,
     input  logic       fold,
-    input  logic       hold,
+    input  logic       capture,
     input  logic       cmp,
     output logic       int_rst,
     output logic       hold_req,
@@ -43,6 +43,7 @@ module fold_logic #(
   logic [7:0] fold_count;
   logic wrapped, range_error;
   logic cmp_late, rate_error;
+  logic capture_toggle, served_toggle;
   logic integrate_meta, integrate_sync;
   logic hold_meta, hold_sync;
   logic ack_meta, ack_sync;
@@ -50,11 +51,11 @@ module fold_logic #(
   logic gate_enable, gclk;
 
   // Arm the counter at the base capture
-  // The counter stays cleared from INTEGRATE rising until the base hold, so
-  // folds that come before the base capture are never counted.
+  // The counter stays cleared from INTEGRATE rising until the base capture, so
+  // folds that come before it are never counted.
   assign arm_rst_n = rst_n & ~clear;
 
-  always_ff @(posedge hold or negedge arm_rst_n)
+  always_ff @(posedge capture or negedge arm_rst_n)
     if (!arm_rst_n) armed <= 1'b0;
     else armed <= 1'b1;
 
@@ -66,18 +67,29 @@ module fold_logic #(
       range_error <= 1'b0;
       cmp_late    <= 1'b0;
       rate_error  <= 1'b0;
+      served_toggle <= 1'b0;
     end else begin
       fold_count <= fold_count + 8'd1;
       if (fold_count == 8'hff) begin
         wrapped <= 1'b1;
         if (wrapped) range_error <= 1'b1;
       end
-      cmp_late <= cmp;
+      // The first fold after a capture serves a trigger that waited while the
+      // capture blocked triggers, so its late comparator is no overload.
+      served_toggle <= capture_toggle;
+      cmp_late <= cmp && (served_toggle == capture_toggle);
       if (cmp && cmp_late) rate_error <= 1'b1;
     end
 
-  // Capture on hold
-  always_ff @(posedge hold or negedge rst_n)
+  // Mark each capture for the fold counter
+  // phase_gen blocks triggers while capture is high, so the toggle is still at
+  // every fold edge.
+  always_ff @(posedge capture or negedge arm_rst_n)
+    if (!arm_rst_n) capture_toggle <= 1'b0;
+    else capture_toggle <= ~capture_toggle;
+
+  // Copy the count at the capture edge, after the hold switch has opened
+  always_ff @(posedge capture or negedge rst_n)
     if (!rst_n) begin
       count    <= '0;
       overflow <= 1'b0;
@@ -103,13 +115,13 @@ module fold_logic #(
       .GATE(gate_enable)
   );
 
-  // Synchronise hold and SAMPLE_ACK
+  // Synchronise capture and SAMPLE_ACK
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       {hold_sync, hold_meta} <= 2'b00;
       {ack_sync, ack_meta}   <= 2'b00;
     end else begin
-      {hold_sync, hold_meta} <= {hold_meta, hold};
+      {hold_sync, hold_meta} <= {hold_meta, capture};
       {ack_sync, ack_meta}   <= {ack_meta, sample_ack};
     end
 

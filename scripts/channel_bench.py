@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-channel bench
-
-Runs the channel with 2 pC at 0.5 uA, once with the logic on the shared package
-path and once on a clean supply, and spare-core runs for the packet, the charge
-gain and the residue path at the same corner. Prints the count against the ideal
-count, the reconstructed charge and the change caused by the package path.
-"""
+"""Whole-channel bench"""
 
 import argparse
 import math
@@ -138,15 +132,72 @@ def start(folder, name, text):
     return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT), deck
 
 
+def run_cost(text):
+    """CPU seconds, timepoints and Newton iterations of a transient from rusage."""
+    cost = {}
+    for key, pattern in (("cpu_s", r"Total analysis time \(seconds\)\s*=\s*(\S+)"),
+                         ("timepoints", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("iterations", r"Transient iterations\s*=\s*(\d+)")):
+        match = re.search(r"(?im)^\s*" + pattern, text)
+        cost[key] = float(match.group(1)) if match else math.nan
+    return cost
+
+
+def stop_time(text):
+    """Time at which a transient gave up, or None if it did not."""
+    match = re.search(rf"(?i)timestep too small;\s*time\s*=\s*({NUMBER})", text)
+    if match:
+        return float(match.group(1))
+    if re.search(r"(?i)simulation\(s\) aborted", text):
+        return math.nan
+    return None
+
+
 def finish(process, deck):
+    """Log of a finished run; a run that stopped raises BenchError with its stop time."""
     process.wait()
     text = deck.with_suffix(".log").read_text(errors="replace")
+    stopped = stop_time(text)
+    if stopped is not None:
+        raise BenchError(f"{deck.stem} stopped at {stopped * 1e6:.4f} us ('timestep too small')")
     errors = [line.strip() for line in text.splitlines()
-              if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
+              if re.search(r"^\s*(Error|ERROR|Fatal)\b|Unable to open", line)]
     if process.returncode or errors:
         raise BenchError(f"{deck.name} failed: {(errors or ['exit code ' + str(process.returncode)])[0]}")
     print(f"channel: {deck.stem} done", flush=True)
     return text
+
+
+# long runs of each case: name, parameter overrides
+CASES = {
+    "window": {"package": {"package": 1}, "clean": {"package": 0}},
+    "flowing": {"package": {"package": 1, "t_stop": "6.9u", "q_in": "4p"}},
+    "current": {"package": {"package": 1, "i_in": "0.55u"}},
+    "pulses": {"package": {"package": 1, "pulses": 1, "n_pulse": 67, "q_pulse": "15f"}},
+    "floor": {"clean": {"package": 0}, "clean_half_step": {"package": 0, "t_max": "0.1n"}},
+}
+
+
+def injected_charge(case, t_end):
+    """Charge that the input source delivers before the end capture."""
+    if case == "flowing":
+        return 0.5e-6 * (t_end - 1.6e-6 - 0.5e-9)
+    if case == "pulses":
+        values = CASES["pulses"]["package"]
+        return values["n_pulse"] * float(values["q_pulse"].rstrip("f")) * 1e-15
+    return 2e-12
+
+
+def write_nodesets(folder, header, netlist):
+    """Operating-point guesses from a short run of the same corner."""
+    text = finish(*start(folder, "channel_start", deck_text(ROOT / "benches/channel_start.sp", header, netlist)))
+    read_values(text, ["channel_start_done"])
+    written = subprocess.run([sys.executable, str(ROOT / "scripts/nodesets.py"), "channel_state.raw", "nodesets.spice"],
+                             cwd=folder, capture_output=True, text=True)
+    print(written.stdout.strip(), written.stderr.strip(), flush=True)
+    if written.returncode:
+        raise BenchError("no nodesets from the short run")
+    (folder / "channel_state.raw").unlink()
 
 
 def run_channel(args):
@@ -155,14 +206,9 @@ def run_channel(args):
     header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
     began = time.time()
 
-    runs = {"package": {"package": 1}}
-    if args.case == "window":
-        runs["clean"] = {"package": 0}
-    else:
-        runs["package"]["t_stop"] = "6.9u"
-        runs["package"]["q_in"] = "4p"
+    write_nodesets(folder, header, netlist)
     long_runs = {name: start(folder, f"channel_{name}", deck_text(ROOT / "benches/channel_run.sp", header, netlist, values))
-                 for name, values in runs.items()}
+                 for name, values in CASES[args.case].items()}
 
     # spare core and residue path, meanwhile
     spare = finish(*start(folder, "spare_packet", deck_text(ROOT / "benches/packet.sp", header, netlist)))
@@ -175,55 +221,59 @@ def run_channel(args):
     print(f"qpkt_fc = {spare['qpkt_fc']:.4f}")
 
     names = ["t_base", "t_end", "res_base", "res_end", "channel_done", "logic_high", "bit_overflow", "bit_overload",
-             *[f"bit{index}" for index in range(8)]]
-    results = {}
+             "out_min", "out_max", *[f"bit{index}" for index in range(8)]]
+    results, failures = {}, []
     for name, (process, deck) in long_runs.items():
-        text = finish(process, deck)
+        try:
+            text = finish(process, deck)
+        except BenchError as error:
+            text = deck.with_suffix(".log").read_text(errors="replace")
+            failures.append(str(error))
+            print(f"channel: {error}", flush=True)
+        cost = run_cost(text)
+        print(f"{name}_cpu_s = {cost['cpu_s']:.1f}")
+        print(f"{name}_timepoints = {cost['timepoints']:.0f}")
+        print(f"{name}_iterations = {cost['iterations']:.0f}")
+        if failures and failures[-1].startswith(deck.stem):
+            continue
         values = read_values(text, names)
         values["count"] = decode_count([values[f"bit{index}"] for index in range(8)], values["bit_overflow"], values["logic_high"])
         values["v_base"] = invert_curve(curve, values["res_base"])
         values["v_end"] = invert_curve(curve, values["res_end"])
         values["q_rec"] = reconstruct(values["count"], qpkt, cf_eff, values["v_base"], values["v_end"])
-        cpu = re.search(r"(?i)total analysis time \(seconds\)\s*=\s*(\S+)", text)
-        iterations = re.search(r"(?i)^\s*Transient iterations\s*=\s*(\d+)", text, re.M)
-        values["cpu_s"] = float(cpu.group(1)) if cpu else math.nan
-        values["iterations"] = int(iterations.group(1)) if iterations else -1
         results[name] = values
 
-    main = results["package"]
-    window = main["t_end"] - main["t_base"]
-    if args.case == "window":
-        q_in = 2e-12
-    else:
-        q_in = 0.5e-6 * (main["t_end"] - 1.6e-6 - 0.5e-9)
-    q_true = q_in + 1e-9 * window
-    ideal = ideal_count(q_true, qpkt, cf_eff, 0.675, main["v_base"])
-
-    prefix = "" if args.case == "window" else "flowing_"
-    print(f"{prefix}count = {main['count']}")
-    print(f"{prefix}ideal_count = {ideal}")
-    print(f"{prefix}count_error = {abs(main['count'] - ideal)}")
-    print(f"{prefix}overload = {int(main['bit_overload'] > main['logic_high'] / 2)}")
-    print(f"{prefix}v_base = {main['v_base']:.6f}")
-    print(f"{prefix}v_end = {main['v_end']:.6f}")
-    print(f"{prefix}q_true_fc = {q_true * 1e15:.4f}")
-    print(f"{prefix}q_rec_fc = {main['q_rec'] * 1e15:.4f}")
-    print(f"{prefix}recon_error_pct = {abs(main['q_rec'] - q_true) / q_true * 100:.5f}")
-    print(f"{prefix}recon_error_signed_pct = {(main['q_rec'] - q_true) / q_true * 100:.5f}")
-    if "clean" in results:
-        clean = results["clean"]
-        print(f"clean_count = {clean['count']}")
-        print(f"clean_q_rec_fc = {clean['q_rec'] * 1e15:.4f}")
-        print(f"coupling_fc = {abs(main['q_rec'] - clean['q_rec']) * 1e15:.5f}")
     for name, values in results.items():
-        print(f"{prefix}{name}_cpu_s = {values['cpu_s']:.1f}")
-        print(f"{prefix}{name}_iterations = {values['iterations']}")
+        window = values["t_end"] - values["t_base"]
+        q_true = injected_charge(args.case, values["t_end"]) + 1e-9 * window
+        ideal = ideal_count(q_true, qpkt, cf_eff, 0.675, values["v_base"])
+        prefix = "" if name == "package" and args.case == "window" else f"{name}_"
+        if args.case == "flowing":
+            prefix = "flowing_"
+        print(f"{prefix}count = {values['count']}")
+        print(f"{prefix}ideal_count = {ideal}")
+        print(f"{prefix}count_error = {abs(values['count'] - ideal)}")
+        print(f"{prefix}overload = {int(values['bit_overload'] > values['logic_high'] / 2)}")
+        print(f"{prefix}out_min_v = {values['out_min']:.4f}")
+        print(f"{prefix}out_max_v = {values['out_max']:.4f}")
+        print(f"{prefix}v_base = {values['v_base']:.6f}")
+        print(f"{prefix}v_end = {values['v_end']:.6f}")
+        print(f"{prefix}q_true_fc = {q_true * 1e15:.4f}")
+        print(f"{prefix}q_rec_fc = {values['q_rec'] * 1e15:.4f}")
+        print(f"{prefix}recon_error_pct = {abs(values['q_rec'] - q_true) / q_true * 100:.5f}")
+        print(f"{prefix}recon_error_signed_pct = {(values['q_rec'] - q_true) / q_true * 100:.5f}")
+    if "package" in results and "clean" in results:
+        print(f"coupling_fc = {abs(results['package']['q_rec'] - results['clean']['q_rec']) * 1e15:.5f}")
+    if "clean" in results and "clean_half_step" in results:
+        print(f"floor_fc = {abs(results['clean']['q_rec'] - results['clean_half_step']['q_rec']) * 1e15:.5f}")
     print(f"channel_wall_s = {time.time() - began:.1f}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--case", choices=["window", "flowing"], default="window")
+    parser.add_argument("--case", choices=sorted(CASES), default="window")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))

@@ -4,7 +4,7 @@
 module fold_logic_reset_tb;
 
   logic clk = 1'b0, rst_n = 1'b1, integrate = 1'b0, sample_ack = 1'b0;
-  logic fold = 1'b0, hold = 1'b0, cmp = 1'b0;
+  logic fold = 1'b0, capture = 1'b0, cmp = 1'b0;
   wire int_rst, hold_req, sample_req, overflow, overload, data_valid;
   wire [7:0] count;
   int unknown = 0;
@@ -12,7 +12,7 @@ module fold_logic_reset_tb;
 `ifdef GATE_LEVEL
   fold_logic dut (
       .clk(clk), .rst_n(rst_n), .integrate(integrate), .sample_ack(sample_ack), .fold(fold),
-      .hold(hold), .cmp(cmp), .int_rst(int_rst), .hold_req(hold_req), .sample_req(sample_req),
+      .capture(capture), .cmp(cmp), .int_rst(int_rst), .hold_req(hold_req), .sample_req(sample_req),
       .\count[0] (count[0]), .\count[1] (count[1]), .\count[2] (count[2]), .\count[3] (count[3]),
       .\count[4] (count[4]), .\count[5] (count[5]), .\count[6] (count[6]), .\count[7] (count[7]),
       .overflow(overflow), .overload(overload), .data_valid(data_valid)

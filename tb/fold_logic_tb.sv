@@ -4,7 +4,7 @@
 module fold_logic_tb;
 
   logic clk = 1'b0, rst_n = 1'b1, integrate = 1'b0, sample_ack = 1'b0;
-  logic fold = 1'b0, hold = 1'b0, cmp = 1'b0;
+  logic fold = 1'b0, capture = 1'b0, cmp = 1'b0;
   logic int_rst, hold_req, sample_req, overflow, overload, data_valid;
   logic [7:0] count;
 
@@ -18,10 +18,10 @@ module fold_logic_tb;
 
   // Capture arbiter of phase_gen, behaviourally
   always @(posedge hold_req) begin
-    #30 hold = 1'b1;
+    #40 capture = 1'b1;
   end
   always @(negedge hold_req) begin
-    #5 hold = 1'b0;
+    #5 capture = 1'b0;
   end
 
   // ADC handshake
@@ -62,7 +62,7 @@ module fold_logic_tb;
     make_folds(early_folds);
     wait (hold_req == 1'b1);
     wait (hold_req == 1'b0);
-    wait (hold == 1'b0);
+    wait (capture == 1'b0);
     make_folds(folds, late_cmp);
     #100 integrate = 1'b0;
     wait (data_valid == 1'b1);
@@ -97,19 +97,36 @@ module fold_logic_tb;
     window(0, 20, 1'b1);
     check("comparator late at the end of phi2 flags OVERLOAD", count == 8'd20 && overload);
 
+    // The fold served right after the base capture ends late, and so does the next
+    integrate = 1'b1;
+    @(negedge int_rst);
+    wait (hold_req == 1'b1);
+    wait (hold_req == 1'b0);
+    wait (capture == 1'b0);
+    make_folds(2, 1'b1);
+    make_folds(30);
+    #100 integrate = 1'b0;
+    wait (data_valid == 1'b1);
+    #100;
+    check("late comparator at the fold served after a capture is no OVERLOAD", count == 8'd32 && !overload);
+
+    // Three late folds after the capture still flag OVERLOAD
+    window(0, 3, 1'b1);
+    check("three late folds after the capture flag OVERLOAD", count == 8'd3 && overload);
+
     // A missing SAMPLE_ACK stalls the readout, never the folding
     integrate = 1'b1;
     @(negedge int_rst);
     wait (hold_req == 1'b1);
     wait (hold_req == 1'b0);
-    wait (hold == 1'b0);
+    wait (capture == 1'b0);
     make_folds(40);
     ack_enabled = 1'b0;
     integrate   = 1'b0;
     wait (sample_req == 1'b1);
     make_folds(25);
     #2000;
-    check("no DATA_VALID while SAMPLE_ACK is missing", !data_valid && sample_req && hold);
+    check("no DATA_VALID while SAMPLE_ACK is missing", !data_valid && sample_req && capture);
     ack_enabled = 1'b1;
     wait (data_valid == 1'b1);
     check("count taken at the hold, before the stall", count == 8'd40 && !overload);

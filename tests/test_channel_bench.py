@@ -105,5 +105,30 @@ class Values(unittest.TestCase):
             bench.read_values("t_base = failed\n", ["t_base"])
 
 
+class Stops(unittest.TestCase):
+
+    def test_stop_time_and_cost(self):
+        text = (CASES / "channel_log_stopped.txt").read_text()
+        self.assertAlmostEqual(bench.stop_time(text), 1.9906e-6, places=12)
+        cost = bench.run_cost(text)
+        self.assertEqual((cost["cpu_s"], cost["timepoints"], cost["iterations"]), (1281.98, 20544, 70011))
+
+    def test_run_that_went_through(self):
+        text = (CASES / "channel_log_window.txt").read_text()
+        self.assertIsNone(bench.stop_time(text))
+
+    def test_abort_without_time_is_a_stop(self):
+        stopped = bench.stop_time("run simulation(s) aborted\n")
+        self.assertIsNotNone(stopped)
+
+    def test_missing_cost_is_not_a_number(self):
+        cost = bench.run_cost("channel: transient\n")
+        self.assertTrue(all(value != value for value in cost.values()))
+
+    def test_injected_charge_of_the_pulse_train(self):
+        self.assertAlmostEqual(bench.injected_charge("pulses", 5.9e-6) / FEMTO, 1005.0, places=6)
+        self.assertAlmostEqual(bench.injected_charge("window", 5.9e-6) / FEMTO, 2000.0, places=6)
+
+
 if __name__ == "__main__":
     unittest.main()
