@@ -138,3 +138,99 @@ Cases of the second review
      - A charge beyond 511 folds reads as a valid dose.
      - A second wrap of the counter sets OVERLOAD.
      - logic test "520 folds flag OVERLOAD"
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was read as netlists, benches and waveforms, and the whole-channel stop was
+diagnosed with copies of the channel deck. Numbers continue those of the first review. Finding
+21 is a later operating mode and is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - The whole-channel transient stops when a Newton iterate of the kit's PSP103, which has no
+       voltage limiting in ngspice, runs away to NaN while a chain of CMOS stages switches inside
+       one step; 1 ns bench edges make it worse.
+     - blocks every channel row
+     - Bench edges of 0.1 ns through their source impedance, gear at reltol 1e-3 and a 0.2 ns
+       maximum step in the channel and power benches; operating point from nodesets of a short
+       run of the same corner.
+     - channel bench at every corner; runs that still stop are listed (pending rows
+       ``fold_count`` and ``whole_channel_stops``)
+   * - 13
+     - phase_gen has no DC state while its trigger is high, so an operating point that finds
+       the comparator high fails.
+     - blocks the packet bench in some samples
+     - The integrator reset is to block the trigger, which gives one DC state.
+     - pending row ``phase_gen_dc_state``
+   * - 14
+     - The packet bench's 10 fC known charge reaches VRC at bcs with comparator offset.
+     - packet mismatch row reads a bench fault
+     - A smaller known charge (goes with the corner and mismatch work).
+     - pending row ``packet_ratio_mismatch``
+   * - 15
+     - Supply ripple reads 0.16 to 0.41 fC against 0.05 fC.
+     - blocks ``supply_ripple``
+     - Split the figure by path and fix the largest (goes with the corner work).
+     - pending row ``supply_ripple``
+   * - 16
+     - A capture soon after a fold holds a residue that lags the step through the 60 ns filter.
+     - wrong readings at a capture under current
+     - Bypass the filter resistor from the start of phi2 until the filter node has followed the
+       step, and grant hold after the settle time.
+     - pending rows ``capture_after_fold`` and ``capture_bench``
+   * - 17
+     - The coupling figure is a difference of two runs, near what reltol 1e-3 lets through.
+     - ``counter_coupling`` could pass or fail on numerical noise
+     - ``make channel-floor`` runs the clean case again at half the maximum step and prints
+       ``floor_fc``.
+     - pending rows ``counter_coupling`` and ``channel_waveforms``
+   * - 18
+     - A whole-channel run costs about an hour of CPU; CI would not fit on small machines.
+     - CI time
+     - The channel bench prints CPU seconds, timepoints and iterations of every long run; the
+       check prints each configuration's wall time.
+     - channel bench figures ``*_cpu_s``, ``*_timepoints``, ``*_iterations``; ``make check``
+   * - 19
+     - Static power has 1 % of margin.
+     - ``static_power`` at risk
+     - New circuits come out of existing current (goes with the corner work).
+     - power bench
+   * - 20
+     - The capture register is clocked by the edge that opens the hold switch, so logic supply
+       bounce reaches the held sample.
+     - ``counter_coupling``
+     - phase_gen is to raise a separate capture edge 5 to 15 ns after hold; the logic already
+       clocks its capture register on its own capture input.
+     - pending row ``capture_bench``
+   * - 21
+     - Back-to-back windows lose at least 0.6 us at each boundary.
+     - beyond the specification
+     - A continuous mode, later.
+     - not built
+   * - 22
+     - Triggers blocked during a capture at high current let the output rise, and the served
+       fold and the next can end with the comparator high, a false OVERLOAD.
+     - false flags at a capture under current
+     - The late comparator of the first fold after a capture is ignored for OVERLOAD.
+     - logic tests "late comparator at the fold served after a capture is no OVERLOAD" and
+       "three late folds after the capture flag OVERLOAD"; the analog case is pending
+       (``capture_bench``)
+   * - 23
+     - The static-power table does not add up.
+     - ``static_power``
+     - The power bench is to print each supply branch (goes with the corner work).
+     - power bench
+   * - 24
+     - A flowing-current capture case would be a third whole-channel run.
+     - CI time
+     - Short capture benches of core, comparator, phase_gen and residue buffer.
+     - pending row ``capture_bench``

@@ -149,28 +149,30 @@ Charge gain from the window charge was 143 fF at ff_cold
 whole channel
 -------------
 
-Whole-channel transient stops at the first folds (open)
-   With the package path, every run stopped with 'timestep too small' within about 50 ns of the
-   first folds after the base capture, reported at the node between the package resistor and
-   inductor, and the clean-supply case stopped at clock edges of the logic (nodes clk, rst_n,
-   vddd). Tried: gear at reltol 1e-4 and 1e-3, trap, trap with xmu 0.3, trap and gear with 100
-   iterations a timepoint, KLU, backward Euler (gear with maxord 1), 1 pF on the package nodes and
-   0.2 pF on the digital inputs, rshunt 1e12, and smooth behavioural sources for the ADC's
-   acknowledge. Trap rings on the stiff input and package nodes (the clock node alternates in sign
-   from one timepoint to the next before the stop). One clean-supply run with trap and 100
-   iterations a timepoint went through 0.75 us of folding. The cause is not found, so the
-   channel rows stay open. The lead for the next attempt: a packet deck that failed its operating
-   point converged at once without either the comparator or phase_gen, its Newton solution held
-   NaNs, and five failing ss_hot packet decks passed with the comparator and phase_gen netlists of
-   an earlier revision. The one whole-channel run that folded through 1 us (2.6 us, gear,
-   reltol 1e-3) used those earlier netlists too.
+Whole-channel transient stops with 'timestep too small' (partly open)
+   The kit's PSP103 has no voltage limiting in ngspice. When a chain of CMOS stages switches
+   inside one time step (the flops' clock inverters at a CLK edge, or at a fold the comparator,
+   the phase_gen latch, the phase chains, the phase drivers and the counter), Newton's first
+   iterate overshoots a rail by volts, each stage amplifies it, and within the iteration limit
+   a junction current becomes NaN. ngspice then retries every smaller step from that iterate, so
+   the step falls to 1e-21 s and the log names whichever node shows the NaN first (vddd_l,
+   vrc). Slow (1 ns) bench edges into the standard cells make it worse. The channel and power
+   benches now drive CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, run gear
+   at reltol 1e-3 with a 0.2 ns maximum step, and start the operating point from nodesets that
+   scripts/nodesets.py writes from a 15 ns run of the same corner (23 Newton iterations instead
+   of about 3,200 at tt). With that recipe the package path ran through at ss_hot (COUNT 73,
+   the ideal count at the wcs packet) but stopped at 1.99 us at ff_cold and at 2.85 us at
+   ss_cold, and the clean case at half the maximum step stopped at 4.44 us (design runs of
+   2026-12-22, before the fold logic's capture input). The chain that runs away first is not
+   named yet, and the restart from a saved state is not built, so these stay in
+   ``signoff/pending``.
 
 Cost of a whole-channel run
-   The operating point takes 12,000 to 25,000 Newton iterations (about five minutes), a Newton
-   iteration costs 13 to 25 ms with about 2,000 standard-cell transistors and 250 analog ones, and
-   the run needs 5 to 12 iterations a timepoint. 2.6 us took 738 s of analysis at reltol 1e-3
-   (gear), and backward Euler took 2,385 s for 1.3 us. The plan's 15 minutes for a 5 us window
-   is out of reach at this cost.
+   A Newton iteration costs 13 to 25 ms with about 2,000 standard-cell transistors and 250
+   analog ones. With the 0.2 ns maximum step a 6.6 us run needs about 60,000 timepoints at 3.4
+   iterations each, about an hour of CPU at tt on an idle machine, and the ss_hot run took
+   6,874 CPU-seconds with eight runs sharing the machine. Eight such runs do not fit CI's time,
+   so the channel bench is cut at 55 minutes in CI and its rows stay listed.
 
 Packet mismatch samples stopped while folding
    Under second-order gear, 1 to 5 of 10 mismatch samples a corner and the ss_cold nominal run
