@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test channel channel-flowing channel-waveforms channel-floor check logic-reset logic-cases plots clean
+.PHONY: all netlists logic test channel channel-flowing channel-waveforms channel-floor psp-diagnostic check logic-reset logic-cases plots clean
 .NOTPARALLEL:
 
 all: netlists logic
@@ -104,3 +104,7 @@ channel-waveforms: all
 # numerical floor of the coupling figure: the clean case again at half the maximum step (not in CI)
 channel-floor: all
 	signoff sim signoff/blocks.toml channel_floor --corner tt --out build/run/channel_floor
+
+# the kit's PSP103 with a report of every evaluation off the rails, for diagnosis only
+psp-diagnostic:
+	$(PYTHON) scripts/psp103_diagnostic.py
