@@ -31,7 +31,7 @@ xcore vdda vss vref vpre sum out ib_ota low high low core
 lpath out sum 1e12
 
 * residue path tracking into the ADC sampling capacitor
-xres vdda vss out low ib_res res residue_buffer
+xres vdda vss out low low ib_res res residue_buffer
 cadc res vss 2p
 
 .control

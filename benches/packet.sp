@@ -1,5 +1,6 @@
 * fold packet over Cf at 0.5 uA, mid-span
 .include ../spice/core.spice
+.include phase_gen_reset_state.spice
 
 .param i_in=0.5u i_leak=1n q_known=10f t_known=500n t_fold=800n t_stop=1.75u
 
@@ -31,8 +32,9 @@ rhreq hreq_src hold_req 200
 * integrator, comparator, phase generator and the residue buffer as the output's load
 xcore vdda vss vref vpre sum out ib_ota rst phi1 phi2 core
 xcmp vdda vss out vrc cmp ib_cmp comparator
-xphase vdda vss cmp hold_req ib_tim phi1 phi2 fold hold phase_gen
-xresidue vdda vss out hold ib_res res residue_buffer
+xphase vdda vss cmp hold_req rst ib_tim phi1 phi2 fold hold capture bypass phase_gen
+xresidue vdda vss out hold bypass ib_res res residue_buffer
+ccapture capture 0 20f
 cadc res 0 2p
 
 * Second-order gear stopped with 'timestep too small' in some mismatch samples while folding,

@@ -21,8 +21,16 @@ vcross cross 0 pwl(0 0
 + 2300n 0 2300.1n 1 2302n 1 2302.1n 0
 + 2600n 0 2600.1n 1 2602n 1 2602.1n 0)
 
-* hold the comparator high from 400 to 700 ns to fold without a pause
-voverload overload 0 pwl(0 0 400n 0 400.1n 1 700n 1 700.1n 0)
+* hold the comparator high at the operating point, from 400 to 700 ns to fold without a
+* pause, and from 2950 to 3260 ns across an integrator reset
+voverload overload 0 pwl(0 1 10n 1 10.1n 0
++ 400n 0 400.1n 1 700n 1 700.1n 0
++ 2950n 0 2950.1n 1 3260n 1 3260.1n 0)
+
+* reset the integrator through the operating point, then once in the middle of a fold
+vreset reset_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0
++ 2960n 0 2960.1n {vdd} 3160n {vdd} 3160.1n 0)
+rreset reset_source rst 200
 
 * request captures through 200 Ohm, 0.2 ns late at the source so that they
 * line up with trig at the pins
@@ -48,9 +56,10 @@ btrig trig_source 0 v='{vdd}*u(max(v(comparator_state), v(overload)) - 0.5)'
 rtrig trig_source trig 2k
 ctrig trig 0 30f
 
-x1 vdda vss trig hold_req ib phi1 phi2 fold hold phase_gen
+x1 vdda vss trig hold_req rst ib phi1 phi2 fold hold capture bypass phase_gen
 
-* load the outputs with the core's switch drivers, the counter clock and the hold driver
+* load the outputs with the core's switch drivers, the counter clock, the hold driver,
+* the residue buffer's bypass switch and the capture register's clock pins
 xphi1_n phi1_load phi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xphi1_p phi1_load phi1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 cphi1 phi1 0 20f
@@ -59,11 +68,30 @@ xphi2_p phi2_load phi2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 cphi2 phi2 0 20f
 cfold fold 0 10f
 chold hold 0 20f
+xbypass_n vss bypass vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+cbypass bypass 0 5f
+ccapture capture 0 20f
 
-.save v(phi1) v(phi2) v(fold) v(hold) v(hold_req) v(trig) v(vdda) i(vdda)
-.tran 50p 2900n
+.save v(phi1) v(phi2) v(fold) v(hold) v(hold_req) v(trig) v(rst) v(bypass) v(capture) v(x1.rst_slow)
++ v(vdda) i(vdda)
+.tran 50p 3350n
 
 .control
+* solve the operating point with trig and rst both high
+echo "solving the operating point in reset"
+op
+let op_trig_v = v(trig)
+let op_rst_v = v(rst)
+let op_phi2_v = v(phi2)
+let op_phi1_drop_v = v(vdda) - v(phi1)
+let op_outputs_v = max(max(v(fold), v(hold)), max(v(bypass), v(capture)))
+echo "op_trig_v = $&op_trig_v"
+echo "op_rst_v = $&op_rst_v"
+echo "op_phi2_v = $&op_phi2_v"
+echo "op_phi1_drop_v = $&op_phi1_drop_v"
+echo "op_outputs_v = $&op_outputs_v"
+
+echo "running the transient"
 run
 let half = mean(v(vdda))/2
 
@@ -111,15 +139,18 @@ meas tran overload_hold when v(hold)=$&half rise=1 td=500n
 let hold_overload_ns = (overload_hold - overload_request)*1e9
 echo "hold_overload_ns = $&hold_overload_ns"
 
-* count the edges of phi2 and hold, skipping the first 20 ns
+* count the edges of phi2, hold and bypass, skipping the first 20 ns
 let points = length(time)
 let later_time = time[1,points-1]
 let phi2_step = (v(phi2)[1,points-1] gt half) - (v(phi2)[0,points-2] gt half)
 let hold_step = (v(hold)[1,points-1] gt half) - (v(hold)[0,points-2] gt half)
+let bypass_step = (v(bypass)[1,points-1] gt half) - (v(bypass)[0,points-2] gt half)
 let counted = later_time gt 20n
 let phi2_rises = mean((phi2_step gt 0.5)*counted)*length(counted)
 let hold_rises = mean((hold_step gt 0.5)*counted)*length(counted)
-echo "counted $&phi2_rises folds and $&hold_rises captures"
+let bypass_rises = mean((bypass_step gt 0.5)*counted)*length(counted)
+let bypass_falls = mean((bypass_step lt -0.5)*counted)*length(counted)
+echo "counted $&phi2_rises folds, $&bypass_falls bypass pulses and $&hold_rises captures"
 
 * find the shortest phi2 of the run
 echo "measuring every phi2"
@@ -134,6 +165,40 @@ while fold_index <= phi2_rises
   let fold_index = fold_index + 1
 end
 echo "phi2_min_ns = $&phi2_min_ns"
+
+* time the bypass tail after every fold that the next one does not overlap
+echo "measuring the bypass tail"
+let fold_index = 1
+while fold_index <= phi2_rises
+  meas tran tail_start when v(phi2)=$&half fall=$&fold_index td=20n
+  meas tran tail_stop when v(bypass)=$&half fall=1 td=$&tail_start
+  let next_start = tail_stop + 1
+  if fold_index < phi2_rises
+    let next_index = fold_index + 1
+    meas tran next_start when v(phi2)=$&half rise=$&next_index td=20n
+  end
+  if tail_stop < next_start
+    let bypass_tail_ns = (tail_stop - tail_start)*1e9
+    echo "bypass_tail_ns = $&bypass_tail_ns"
+  end
+  let fold_index = fold_index + 1
+end
+
+* check that bypass rises before phi1 opens
+echo "measuring the bypass lead"
+let bypass_lead_min_ns = 1e3
+let bypass_index = 1
+while bypass_index <= bypass_rises
+  meas tran lead_bypass when v(bypass)=$&half rise=$&bypass_index td=20n
+  let lead_window = lead_bypass - 5n
+  meas tran lead_phi1 when v(phi1)=$&half fall=1 td=$&lead_window
+  let lead_ns = (lead_phi1 - lead_bypass)*1e9
+  if lead_ns < bypass_lead_min_ns
+    let bypass_lead_min_ns = lead_ns
+  end
+  let bypass_index = bypass_index + 1
+end
+echo "bypass_lead_min_ns = $&bypass_lead_min_ns"
 
 * count the captures of the overload request, then of each arbiter case
 echo "counting captures per request"
@@ -158,26 +223,41 @@ end
 echo "hold_per_request_min = $&hold_per_request_min"
 echo "hold_per_request_max = $&hold_per_request_max"
 
-* measure from the last phi2 fall to each hold rise
-echo "measuring the settling before each capture"
+* count the folds that start while hold is high
+let folds_in_hold = mean((phi2_step gt 0.5)*(v(hold)[1,points-1] gt half))*length(counted)
+echo "folds_in_hold = $&folds_in_hold"
+
+* measure from the last bypass fall to each hold rise, and from hold to capture
+echo "measuring the settling and the capture edge of each capture"
 let hold_settle_min_ns = 1e3
+let capture_lag_max_ns = 0
 let hold_index = 1
 while hold_index <= hold_rises
   meas tran hold_rise when v(hold)=$&half rise=$&hold_index td=20n
-  let fold_index = 1
-  while fold_index <= phi2_rises
-    meas tran fold_end when v(phi2)=$&half fall=$&fold_index td=20n
-    let settle_ns = (hold_rise - fold_end)*1e9
+  let bypass_index = 1
+  while bypass_index <= bypass_falls
+    meas tran bypass_end when v(bypass)=$&half fall=$&bypass_index td=20n
+    let settle_ns = (hold_rise - bypass_end)*1e9
     if settle_ns > 0
       if settle_ns < hold_settle_min_ns
         let hold_settle_min_ns = settle_ns
       end
     end
-    let fold_index = fold_index + 1
+    let bypass_index = bypass_index + 1
+  end
+  meas tran capture_rise when v(capture)=$&half rise=1 td=$&hold_rise
+  let capture_delay_ns = (capture_rise - hold_rise)*1e9
+  echo "capture_delay_ns = $&capture_delay_ns"
+  meas tran hold_fall when v(hold)=$&half fall=1 td=$&hold_rise
+  meas tran capture_fall when v(capture)=$&half fall=1 td=$&capture_rise
+  let capture_lag_ns = (capture_fall - hold_fall)*1e9
+  if capture_lag_ns > capture_lag_max_ns
+    let capture_lag_max_ns = capture_lag_ns
   end
   let hold_index = hold_index + 1
 end
 echo "hold_settle_min_ns = $&hold_settle_min_ns"
+echo "capture_lag_max_ns = $&capture_lag_max_ns"
 
 * average the supply with no fold and no request
 echo "measuring the static current"
@@ -185,11 +265,28 @@ meas tran supply avg i(vdda) from=300n to=390n
 let pg_supply_ua = -supply*1e6
 echo "pg_supply_ua = $&pg_supply_ua"
 
-* time the aperture in the last case, whose trigger always waits for the capture
-echo "measuring the hold aperture"
-meas tran aperture_start when v(hold)=$&half rise=1 td=2590n
-meas tran aperture_end when v(phi1)=$&half fall=1 td=2590n
-let hold_aperture_ns = (aperture_end - aperture_start)*1e9
-echo "hold_aperture_ns = $&hold_aperture_ns"
+* time the fold that waited for the last capture
+echo "measuring the trigger served after the capture"
+meas tran served_hold_fall when v(hold)=$&half fall=1 td=2590n
+meas tran served_phi1_fall when v(phi1)=$&half fall=1 td=2590n
+let served_after_hold_ns = (served_phi1_fall - served_hold_fall)*1e9
+echo "served_after_hold_ns = $&served_after_hold_ns"
+
+* reset in the middle of a fold with trig held high
+echo "measuring the reset during a fold"
+meas tran reset_rise when v(rst)=$&half rise=1 td=2900n
+meas tran reset_fall when v(rst)=$&half fall=1 td=2900n
+meas tran reset_fold trig v(phi2) val=$&half rise=1 td=2900n targ v(phi2) val=$&half fall=1 td=2900n
+let reset_fold_ns = reset_fold*1e9
+let reset_folds = mean((phi2_step gt 0.5)*(later_time gt reset_rise)*(later_time lt reset_fall))*length(counted)
+let resumed_folds = mean((phi2_step gt 0.5)*(later_time gt reset_fall))*length(counted)
+echo "reset_fold_ns = $&reset_fold_ns"
+
+* A fold set just before rst rises must end before rst clears the latch.
+meas tran reset_clear when v(x1.rst_slow)=$&half rise=1 td=2900n
+let reset_clear_ns = (reset_clear - reset_rise)*1e9
+echo "reset_clear_ns = $&reset_clear_ns"
+echo "reset_folds = $&reset_folds"
+echo "resumed_folds = $&resumed_folds"
 .endc
 .end

@@ -8,12 +8,14 @@ rota_load ib_ota 0 50k
 rcmp_load ib_cmp 0 100k
 rtim_load ib_tim 0 100k
 
-* input from the integrator's output level, hold open (tracking)
+* input from the integrator's output level, hold open (tracking), filter in place
 vin vin_src 0 0.55
 rin vin_src in 1k
 vhold hold_src 0 0
 rhold hold_src hold 200
-xresidue vdda vss in hold ib_res res residue_buffer
+vbypass bypass_src 0 0
+rbypass bypass_src bypass 200
+xresidue vdda vss in hold bypass ib_res res residue_buffer
 cadc res 0 2p
 
 .dc vin 0.35 0.80 0.005

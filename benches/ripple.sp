@@ -21,7 +21,7 @@ cdet sum vss 2p
 idet sum vss 1n
 itest sum vss pulse(0 50n 1.5u 10n 10n 90n 1)
 xcore vdda vss vref vpre sum out ib_ota rst phi1 phi2 core
-xres vdda vss out hold ib_res res residue_buffer
+xres vdda vss out hold phi2 ib_res res residue_buffer
 cadc res vss 2p
 .ends slice
 

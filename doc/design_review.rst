@@ -108,8 +108,10 @@ Cases of the second review
      - A capture soon after a fold holds a residue that still lags by up to half a packet,
        because the 60 ns filter has not settled, and nothing cancels it since each window starts
        from a fresh reset.
-     - not built yet
-     - pending row ``capture_after_fold``
+     - The residue buffer bypasses its filter resistor from phi2 until about 19 ns after it
+       (finding 16).
+     - residue bench, row ``residue_bypass_error``; capture_fold bench, row
+       ``capture_after_fold`` (unmet, see finding 16)
    * - 2
      - Folds between the integrator reset and the base capture are counted, but the user only
        sees the end count, so the charge reads a packet too high.
@@ -132,8 +134,8 @@ Cases of the second review
      - No settling time between the integrator reset and the base capture.
      - The readout waits ten clock cycles (500 ns) after the reset opens before it asks for
        the base capture.
-     - logic RTL; a run of two consecutive windows with different residues is not built yet
-       (pending row ``two_windows``)
+     - capture_windows bench: two windows of 52.7 and 30.6 fC, rows ``two_windows_first`` and
+       ``two_windows_second``
    * - 6
      - A charge beyond 511 folds reads as a valid dose.
      - A second wrap of the counter sets OVERLOAD.
@@ -169,8 +171,9 @@ diagnosed with copies of the channel deck. Numbers continue those of the first r
      - phase_gen has no DC state while its trigger is high, so an operating point that finds
        the comparator high fails.
      - blocks the packet bench in some samples
-     - The integrator reset is to block the trigger, which gives one DC state.
-     - pending row ``phase_gen_dc_state``
+     - The integrator reset blocks the trigger and holds it off about 67 ns after it opens, so
+       the operating point has one state with trig and rst both high.
+     - phase_gen bench, rows ``phase_gen_dc_idle`` and ``reset_blocks_folds``
    * - 14
      - The packet bench's 10 fC known charge reaches VRC at bcs with comparator offset.
      - packet mismatch row reads a bench fault
@@ -184,9 +187,14 @@ diagnosed with copies of the channel deck. Numbers continue those of the first r
    * - 16
      - A capture soon after a fold holds a residue that lags the step through the 60 ns filter.
      - wrong readings at a capture under current
-     - Bypass the filter resistor from the start of phi2 until the filter node has followed the
-       step, and grant hold after the settle time.
-     - pending rows ``capture_after_fold`` and ``capture_bench``
+     - phase_gen raises bypass from phi1 falling to about 19 ns after phi2, the residue buffer
+       shorts its filter resistor meanwhile, and hold comes 26 ns after bypass falls. The step
+       error is gone, but the filter's lag behind a ramp builds up again after the bypass, so a
+       capture 44 ns after a fold at 50 nA differs from one far from any fold by 1.43 fC (tt)
+       and 1.89 fC (ss_hot). Waiting three time constants would block folds for 170 ns, and a
+       bypass before every capture would give up the filter's noise limit, so this stays open.
+     - residue bench, row ``residue_bypass_error``; capture_fold bench, row
+       ``capture_after_fold`` (unmet, in ``signoff/pending``)
    * - 17
      - The coupling figure is a difference of two runs, near what reltol 1e-3 lets through.
      - ``counter_coupling`` could pass or fail on numerical noise
@@ -208,9 +216,9 @@ diagnosed with copies of the channel deck. Numbers continue those of the first r
      - The capture register is clocked by the edge that opens the hold switch, so logic supply
        bounce reaches the held sample.
      - ``counter_coupling``
-     - phase_gen is to raise a separate capture edge 5 to 15 ns after hold; the logic already
-       clocks its capture register on its own capture input.
-     - pending row ``capture_bench``
+     - phase_gen raises a separate capture edge about 9 ns after hold, and the logic clocks its
+       capture register on it.
+     - phase_gen bench, row ``capture_delay``; capture_fold bench, row ``capture_after_hold``
    * - 21
      - Back-to-back windows lose at least 0.6 us at each boundary.
      - beyond the specification
@@ -222,8 +230,9 @@ diagnosed with copies of the channel deck. Numbers continue those of the first r
      - false flags at a capture under current
      - The late comparator of the first fold after a capture is ignored for OVERLOAD.
      - logic tests "late comparator at the fold served after a capture is no OVERLOAD" and
-       "three late folds after the capture flag OVERLOAD"; the analog case is pending
-       (``capture_bench``)
+       "three late folds after the capture flag OVERLOAD"; capture_flowing bench, rows
+       ``capture_flowing_peak`` and ``capture_false_overload``, both unmet at 0.5 uA (triggers
+       stay blocked for the whole 200 ns hold, so the output reaches the rail)
    * - 23
      - The static-power table does not add up.
      - ``static_power``
@@ -233,4 +242,4 @@ diagnosed with copies of the channel deck. Numbers continue those of the first r
      - A flowing-current capture case would be a third whole-channel run.
      - CI time
      - Short capture benches of core, comparator, phase_gen and residue buffer.
-     - pending row ``capture_bench``
+     - capture_fold, capture_flowing and capture_windows benches (blocks configuration)

@@ -23,6 +23,20 @@ Mirror ratio off by 42 %
    these devices have a very low output resistance (5.0 to 5.9 uA for Vds from 0.25 to 0.5 V at
    L = 4 um). That NMOS is now cascoded, with the ib pin as the cascode gate through RB.
 
+Held residue lagged a fold step
+   The 45 ns filter between the follower and the hold switch still carried part of the 0.25 V
+   fold step when a capture came soon after a fold (up to half a packet). MBP now shorts the
+   filter resistor while bypass is high, with a half-size dummy MBD, and MS and MD are wider so
+   the bypassed filter settles in a few ns. A capture 30 ns after bypass falls is within
+   0.063 fC of one after a long wait (residue bench, tt, design run of 2026-12-22).
+
+Capture near a fold still reads the ramp lag differently (open)
+   With current flowing, the held residue lags the output by the current times the filter's
+   time constant. The bypass resets that lag at every fold, and it builds up again only over
+   about 50 ns, so at 50 nA a capture 44 ns after a fold differs from one far from any fold by
+   1.43 fC at tt and 1.89 fC at ss_hot (capture_fold bench, design runs of 2026-12-22). With
+   the input quiet at both captures, as in the 2 pC window, the lag is below 0.01 fC.
+
 RES supply rejection of only -25 dB
    The plain PMOS source of the output follower had too little output resistance, so it is
    cascoded (MPSC). Stray capacitance on the PMOS gate lines then injected ripple into the
@@ -130,6 +144,27 @@ Race cases of the bench had the wrong sign
    The trigger-first cases were really hold-first, which a negative aperture showed. The
    offsets are fixed.
 
+No operating point with the comparator high
+   The monostable fired again and again while trig was high and nothing blocked it, so an
+   operating point that found the comparator high failed with every node NaN, as in some
+   packet mismatch samples. The integrator reset now blocks the trigger, and a slow copy of it
+   (rst_slow, about 67 ns) keeps the monostable idle while the integrator leaves reset. The
+   bench solves the operating point with trig and rst both high.
+
+Operating point failed at ss_cold after the capture rework
+   With the reset input, capture edge and bypass added, the packet and capture_windows benches
+   at ss_cold failed every stepping method of the operating point with every node NaN, though
+   an 'op' of the same deck went through. The benches that instantiate phase_gen now include
+   its logic levels with rst high and no request as nodesets (benches/phase_gen_reset_state.spice),
+   and both benches then solve by dynamic gmin stepping.
+
+Output reaches the rail during a capture at 0.5 uA (open)
+   Triggers stay blocked from the request until hold falls (about 200 ns with the ADC
+   handshake), so at 0.5 uA the integrator output climbs to 1.16 V and the comparator is still
+   high after the served fold and the next one, which sets OVERLOAD (capture_flowing bench,
+   tt). Releasing the triggers at the capture edge would, by estimate, cut the climb to about 0.4 V above VRC but let
+   folds disturb RES while the ADC samples it, so the trade is still open.
+
 noise and ripple benches
 ------------------------
 
@@ -163,9 +198,17 @@ Whole-channel transient stops with 'timestep too small' (partly open)
    of about 3,200 at tt). With that recipe the package path ran through at ss_hot (COUNT 73,
    the ideal count at the wcs packet) but stopped at 1.99 us at ff_cold and at 2.85 us at
    ss_cold, and the clean case at half the maximum step stopped at 4.44 us (design runs of
-   2026-12-22, before the fold logic's capture input). The chain that runs away first is not
-   named yet, and the restart from a saved state is not built, so these stay in
-   ``signoff/pending``.
+   2026-12-22, before the fold logic's capture input). The kit's PSP103 built with a report of
+   every evaluation off the rails (``make psp-diagnostic``) named the chain in an ff_cold run
+   that stopped at 1.674 us: iterates of 3 to 7 V at about 1.07 to 1.27 us in the flops of the
+   gated clock (state register, SAMPLE_REQ) and the gates of their next state (a mux2, an
+   a21o, an o21ai), all at clock or fold edges, and at the stop the PMOS of the SAMPLE_ACK
+   synchroniser's first flop at 1e103 V. The gated clock came from one sg13g2_lgcp_1 straight
+   into 17 flops, and fold and capture from weak phase_gen inverters into about a dozen flops
+   each, so the logic now buffers all three (buf_4, buf_2, buf_2). That did not cure the stop:
+   with the buffers and the reworked capture path the ff_cold package path stopped at 1.002 us
+   at vddd_l (design run of 2026-12-22). The restart from a saved state is not built, so the
+   stops stay in ``signoff/pending`` with a 'tool:' reason.
 
 Cost of a whole-channel run
    A Newton iteration costs 13 to 25 ms with about 2,000 standard-cell transistors and 250

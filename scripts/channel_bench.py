@@ -110,7 +110,15 @@ def deck_text(template, header, netlist, overrides=None):
     text = Path(template).read_text()
     text = text.replace("$HEADER", str(header)).replace("$NETLIST", str(netlist))
     text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
-    text = text.replace(".include ../", f".include {ROOT}/")
+
+    # Resolve includes beside the deck; any other relative include is written in the run folder.
+    folder = Path(template).resolve().parent
+
+    def resolve(match):
+        beside = (folder / match.group(1)).resolve()
+        return f".include {beside}" if beside.exists() else match.group(0)
+
+    text = re.sub(r"(?m)^\.include\s+(?!/)(\S+)", resolve, text)
     lines = text.split("\n")
     if not lines[0].startswith("*"):
         raise BenchError(f"{template} has no title line")

@@ -1,6 +1,7 @@
 """Whole-channel bench arithmetic"""
 
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -128,6 +129,30 @@ class Stops(unittest.TestCase):
     def test_injected_charge_of_the_pulse_train(self):
         self.assertAlmostEqual(bench.injected_charge("pulses", 5.9e-6) / FEMTO, 1005.0, places=6)
         self.assertAlmostEqual(bench.injected_charge("window", 5.9e-6) / FEMTO, 2000.0, places=6)
+
+
+class Decks(unittest.TestCase):
+
+    def test_relative_includes_become_absolute(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "benches" / "deck.sp"
+            deck.parent.mkdir()
+            (Path(folder) / "spice").mkdir()
+            (Path(folder) / "spice" / "core.spice").write_text("* core\n")
+            (deck.parent / "state.spice").write_text("* state\n")
+            deck.write_text("* deck\n.include ../spice/core.spice\n.include state.spice\n.include /opt/x.lib\n"
+                            ".include nodesets.spice\n.end\n")
+            text = bench.deck_text(deck, "/h.spice", "/n.spice")
+        includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+        self.assertEqual(includes, ["/h.spice", "/n.spice", str(Path(folder).resolve() / "spice/core.spice"),
+                                    str(Path(folder).resolve() / "benches/state.spice"), "/opt/x.lib", "nodesets.spice"])
+
+    def test_deck_without_title_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "deck.sp"
+            deck.write_text(".include state.spice\n.end\n")
+            with self.assertRaises(bench.BenchError):
+                bench.deck_text(deck, "/h.spice", "/n.spice")
 
 
 if __name__ == "__main__":

@@ -102,22 +102,22 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l62 lab=in}
 C {lab_pin.sym} 1220 -70 0 0 {name=l63 lab=fol}
 C {lab_pin.sym} 1220 -100 0 0 {name=l64 lab=VSS}
 T {w/l: lowest vgs for 40 fF on the input} 1240 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=RF w=0.5u l=74u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=RF w=0.5u l=83u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -130 0 0 {name=l65 lab=fol}
 C {lab_pin.sym} 1500 -70 0 0 {name=l66 lab=flt}
-T {l: 38k, with MS about 45 ns on 1 pF} 1540 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=MS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {l: 43k, with MS about 45 ns on 1 pF, for the noise and ripple budgets} 1540 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=MS l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l67 lab=flt}
 C {lab_pin.sym} 1780 -100 0 0 {name=l68 lab=holdb}
 C {lab_pin.sym} 1820 -70 0 0 {name=l69 lab=hld}
 C {lab_pin.sym} 1820 -100 0 0 {name=l70 lab=VSS}
-T {w: small charge, ron well under RF} 1840 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MD l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w/l: 1.3k at 0.4 V, ss, so the bypassed filter settles in a few ns} 1840 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MD l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 0 {name=l71 lab=hld}
 C {lab_pin.sym} 2080 -100 0 0 {name=l72 lab=holdd}
 C {lab_pin.sym} 2120 -70 0 0 {name=l73 lab=hld}
 C {lab_pin.sym} 2120 -100 0 0 {name=l74 lab=VSS}
-T {w: half of MS, small for its gate current into hld} 2140 -150 0 0 0.2 0.2 {}
+T {w: two thirds of MS, since more than half of its charge goes to hld} 2140 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CH model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 0 {name=l75 lab=hld}
 C {lab_pin.sym} 2100 230 0 0 {name=l76 lab=VSS}
@@ -158,12 +158,12 @@ C {lab_pin.sym} 2380 -300 0 0 {name=l98 lab=pgc}
 C {lab_pin.sym} 2420 -270 0 0 {name=l99 lab=res}
 C {lab_pin.sym} 2420 -300 0 0 {name=l100 lab=VDDA}
 T {w: cascode for supply rejection} 2440 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=MPF l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=MPF l=0.35u w=56u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 0 {name=l101 lab=res}
 C {lab_pin.sym} 2380 -100 0 0 {name=l102 lab=hld}
 C {lab_pin.sym} 2420 -70 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 2420 -100 0 0 {name=l104 lab=res}
-T {w: own well on res, low vsg} 2440 -150 0 0 0.2 0.2 {}
+T {w/l: own well on res, small gate, since RES still settling at the hold edge pulls hld through it} 2440 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CV model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l105 lab=vcas}
 C {lab_pin.sym} 1200 230 0 0 {name=l106 lab=VSS}
@@ -278,11 +278,74 @@ C {lab_pin.sym} 5400 330 0 0 {name=l160 lab=VSS}
 T {2f: wire} 5440 250 0 0 0.2 0.2 {}
 T {MNP and MNQ take nb through RNF to keep the VDDA ripple of the bias current out of RES while it is held. MSK stays on nb, since its drain swings with the input and would kick a filtered gate.} -900 -900 0 0 0.3 0.3 {}
 T {The hold drivers run from vinv, so the dummy MD, which is on while holding, does not couple VDDA into hld.} -900 -850 0 0 0.3 0.3 {}
+T {The bypass drivers run from VDDA, because they switch at every fold and would pull vinv down through RINV (0.4 V at a 50 ns fold period). MBD then couples VDDA ripple into flt while tracking, which moves the ripple figure by less than 0.001 fC.} -900 -800 0 0 0.3 0.3 {}
 T {vcas is referred to VSS through MR and MQ, so VDDA ripple does not reach the follower drain.} 600 -900 0 0 0.3 0.3 {}
 T {MD turns on one inverter delay after MS is off, so it takes back the charge MS leaves on hld.} 1700 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MBP l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -430 0 0 {name=l161 lab=fol}
+C {lab_pin.sym} 1480 -400 0 0 {name=l162 lab=byps}
+C {lab_pin.sym} 1520 -370 0 0 {name=l163 lab=flt}
+C {lab_pin.sym} 1520 -400 0 0 {name=l164 lab=VSS}
+T {w/l: 1.3k at 0.4 V, ss, 4 fF of gate} 1540 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=MBD l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -630 0 0 {name=l165 lab=flt}
+C {lab_pin.sym} 1480 -600 0 0 {name=l166 lab=bypd}
+C {lab_pin.sym} 1520 -570 0 0 {name=l167 lab=flt}
+C {lab_pin.sym} 1520 -600 0 0 {name=l168 lab=VSS}
+T {w: half of MBP} 1540 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1100 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -1130 0 0 {name=l169 lab=VDDA}
+C {lab_pin.sym} 1180 -1100 0 0 {name=l170 lab=bypass}
+C {lab_pin.sym} 1220 -1070 0 0 {name=l171 lab=bypn}
+C {lab_pin.sym} 1220 -1100 0 0 {name=l172 lab=VDDA}
+T {w: logic} 1240 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1300 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -1330 0 0 {name=l173 lab=bypn}
+C {lab_pin.sym} 1180 -1300 0 0 {name=l174 lab=bypass}
+C {lab_pin.sym} 1220 -1270 0 0 {name=l175 lab=VSS}
+C {lab_pin.sym} 1220 -1300 0 0 {name=l176 lab=VSS}
+T {w: logic} 1240 -1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1100 0 0 {name=MI4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -1130 0 0 {name=l177 lab=VDDA}
+C {lab_pin.sym} 1480 -1100 0 0 {name=l178 lab=bypn}
+C {lab_pin.sym} 1520 -1070 0 0 {name=l179 lab=byps}
+C {lab_pin.sym} 1520 -1100 0 0 {name=l180 lab=VDDA}
+T {w: logic, drives MBP} 1540 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1300 0 0 {name=MI4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -1330 0 0 {name=l181 lab=byps}
+C {lab_pin.sym} 1480 -1300 0 0 {name=l182 lab=bypn}
+C {lab_pin.sym} 1520 -1270 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 1520 -1300 0 0 {name=l184 lab=VSS}
+T {w: logic} 1540 -1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1100 0 0 {name=MI5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1130 0 0 {name=l185 lab=VDDA}
+C {lab_pin.sym} 1780 -1100 0 0 {name=l186 lab=byps}
+C {lab_pin.sym} 1820 -1070 0 0 {name=l187 lab=bypd}
+C {lab_pin.sym} 1820 -1100 0 0 {name=l188 lab=VDDA}
+T {w: logic, then the dummy turns on} 1840 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1300 0 0 {name=MI5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1330 0 0 {name=l189 lab=bypd}
+C {lab_pin.sym} 1780 -1300 0 0 {name=l190 lab=byps}
+C {lab_pin.sym} 1820 -1270 0 0 {name=l191 lab=VSS}
+C {lab_pin.sym} 1820 -1300 0 0 {name=l192 lab=VSS}
+T {w: logic} 1840 -1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5550 300 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5550 270 0 0 {name=l193 lab=bypn}
+C {lab_pin.sym} 5550 330 0 0 {name=l194 lab=VSS}
+T {1f: wire} 5590 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5700 300 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5700 270 0 0 {name=l195 lab=byps}
+C {lab_pin.sym} 5700 330 0 0 {name=l196 lab=VSS}
+T {2f: wire} 5740 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5850 300 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5850 270 0 0 {name=l197 lab=bypd}
+C {lab_pin.sym} 5850 330 0 0 {name=l198 lab=VSS}
+T {2f: wire} 5890 250 0 0 0.2 0.2 {}
+T {MBP shorts RF from the start of a fold until fol has taken the step, so a capture soon after a fold does not hold the lag of the filter. It sits on the flt side of MS, so folds while RES is held leave hld alone. MBD turns on one inverter delay after MBP is off and takes back its charge.} 1200 -1500 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=in}
 C {ipin.sym} -300 -140 0 0 {name=p4 lab=hold}
-C {ipin.sym} -300 -120 0 0 {name=p5 lab=ib}
-C {opin.sym} -300 -100 0 0 {name=p6 lab=res}
+C {ipin.sym} -300 -120 0 0 {name=p5 lab=bypass}
+C {ipin.sym} -300 -100 0 0 {name=p6 lab=ib}
+C {opin.sym} -300 -80 0 0 {name=p7 lab=res}

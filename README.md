@@ -10,14 +10,14 @@ with N the 9-bit count (COUNT plus 256 OVERFLOW) of folds between the base and t
             VREF   VPRE                     VRC
               |      |                       |
  IN --+-------+------|---+---[Cf 2x50f]--+---|---------------+--> residue_buffer: NMOS follower,
-      |       |  +---+---+--[reset sw]---+   |               |    rppd filter, hold switch,
+      |       |  +---+---+--[reset sw]---+   |               |    rppd filter and its bypass,
   detector    |  | discharge:            |  +-+----------+   |    1 pF hold, PMOS follower --> RES
-  2 pF, 1 nA  |  | Cdis 50f, 4 switches  +--| comparator |   |             ^ hold
+  2 pF, 1 nA  |  | Cdis 50f, 4 switches  +--| comparator |   |             ^ hold, bypass
               |  +--<-- phi1/phi2 --+    |  +-----+------+   |    +--------+-------+
               +--(+)ota(-)--------- | ---+        | cmp          | phase_gen        |
                   folded cascode    +-------------+--------------| monostable,      |
                                                                  | non-overlap,     |
-                         fold (end of phi2), hold  <-------------| capture arbiter  |<-- hold_req
+                         fold, capture / int_rst   <------------>| capture arbiter  |<-- hold_req
                                   |                              +------------------+
                           +-------+--------------+
                           | fold_logic (stdcells) |--> COUNT[7:0], OVERFLOW, OVERLOAD, DATA_VALID, SAMPLE_REQ
@@ -57,6 +57,14 @@ The tests build everything from source, run the project's own tests, sign off bo
 
     make check
 
+Three longer runs are make targets outside CI. Each takes one to three CPU hours at tt:
+
+| target | what it runs |
+|---|---|
+| `make channel-waveforms` | the whole channel at 0.55 uA, and with 67 pulses of 15 fC every 60 ns |
+| `make channel-floor` | the clean case again at half the maximum step; prints `floor_fc`, the numerical floor of the coupling figure |
+| `make psp-diagnostic` | builds the kit's PSP103 with a report of every evaluation whose terminals leave the rails, for diagnosing a stopped run (never for sign-off) |
+
 `make` alone netlists every schematic (one xschem at a time) and synthesises the fold logic into `build/`.
 
 ## Ports
@@ -75,6 +83,8 @@ The tests build everything from source, run the project's own tests, sign off bo
 | RES | out | about 0.5 to 0.8 V | held residue for the ADC's 2 pF sampling capacitor |
 
 OVERFLOW is the ninth bit of the count. OVERLOAD is set when the comparator is still high at the end of two folds in a row (the input is above what the channel follows) or when the count wraps a second time (over 511 folds). The counter is held cleared from INTEGRATE rising until the base capture, so COUNT needs no base count. The readout waits 500 ns after the integrator reset opens before it asks for the base capture.
+
+A capture runs in phase_gen as follows. The hold request lets a fold in flight finish and blocks new triggers. The residue buffer's filter is bypassed from phi1 falling until about 19 ns after phi2, and hold rises at least 20 ns after the bypass ends, which opens the hold switch. About 9 ns later a separate capture edge copies the count, so no fold falls between the held residue and the copied count. Triggers stay blocked until hold falls, so RES is quiet while the ADC samples it, and the first fold after a capture, which serves a trigger that waited, is exempt from OVERLOAD. While the integrator is in reset the trigger is blocked too, and for about 67 ns after the reset opens.
 
 ## Layout of the project
 
