@@ -41,15 +41,24 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 | packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2455 to 0.2523 V where the sample ran; 4 samples stop at the initial timepoint and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI run, 2026-12-22 |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
-The whole-channel bench (`scripts/channel_bench.py`) runs the channel with the 2 pC window twice, on the package path and on a clean logic supply, and spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain (a known 10 fC) and the residue path's transfer curve. It prints the count beside the ideal count of the corner, the reconstructed charge and its error. The whole-channel transient does not finish yet: on the package path it stops with 'timestep too small' at or before the first folds, under every integration method tried (0.65 us at tt and 0.37 us at ff_cold in the fresh-clone CI run of 2026-12-22; see the design failures). The spare-core runs of the same bench give Cf_eff = 100.80 fF and Qpkt = 25.02 fC at tt (channel bench run `build/run/chan4`, 2026-12-21), and the base capture completes in the whole channel (hold at 0.997 us, RES 0.5725 V at the acknowledge). A whole-channel operating point takes 12,000 to 25,000 Newton iterations (about five minutes), a Newton iteration 13 to 25 ms, and 2.6 us of transient 738 s of analysis at reltol 1e-3, so a full 6.6 us window would take about 35 CPU minutes even once it runs through.
+The whole-channel bench (`scripts/channel_bench.py`) runs the channel with the 2 pC window twice, on the package path and on a clean logic supply, and spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain and the residue path's transfer curve. It prints the count beside the ideal count of the corner, the reconstructed charge and its error, and the CPU seconds, timepoints and Newton iterations of each long run. The long runs drive CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, run gear at reltol 1e-3 with a 0.2 ns maximum step, and start from nodesets that `scripts/nodesets.py` writes from a 15 ns run of the same corner. A run that stops is reported with its stop time and gives no figure.
 
-The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`; all are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS) and its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB). `signoff/pending` lists every open item with its reason.
+| run (design runs of 2026-12-22, tt, commit f98a7b0) | end | count / ideal | reconstructed error | CPU |
+|---|---|---|---|---|
+| 2 pC at 0.5 uA, package path | end capture at 5.95 us | 80 / 80 | 0.021 % (2005.38 against 2004.95 fC) | 4,887 s, 62,281 timepoints, 213,296 iterations |
+| 2 pC at 0.5 uA, clean supply | stopped at 4.206 us (node xchan.xbias.pcas) | | | 2,889 s |
+| 0.55 uA (`make channel-waveforms`) | stopped at 3.973 us (node vddd_l) | | | 3,441 s |
+| 67 pulses of 15 fC every 60 ns (`make channel-waveforms`) | end capture | 40 / 40 | 0.246 % (1012.4 against 1010.0 fC) | 4,011 s |
+
+The same recipe ran the package path through at ss_hot (COUNT 73, the ideal count at the wcs packet, 6,874 CPU-s with eight runs sharing the machine) and stopped at 1.99 us at ff_cold and 2.85 us at ss_cold on the circuit before the fold logic's capture input. With the reworked capture path and the buffered logic clocks the ff_cold package path stopped at 1.002 us. Every stop is the same mechanism, a Newton iterate of the kit's PSP103 that runs away to NaN while a chain of CMOS stages switches inside one step (see the design failures). In CI the channel bench is cut at 55 minutes, because one long run takes more than an hour of CPU, so the channel rows stay in `signoff/pending`. The coupling floor (`make channel-floor`) has no figure yet, since its clean runs stop at tt.
+
+The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`; all are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
 ## Using it
 
 You need the tools of this machine on PATH: xschem, ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3, and `signoff`, the project's sign-off command. Only the verdict `SIGNOFF PASS` on the last line of `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`.
 
-The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner and prints the count, the ideal count, the held residues and the reconstructed charge (it stops at the first folds at present; see Results):
+The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner and prints the count, the ideal count, the held residues and the reconstructed charge (more than an hour of CPU; see Results):
 
     make channel
 
