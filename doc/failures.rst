@@ -205,10 +205,12 @@ Whole-channel transient stops with 'timestep too small' (partly open)
    a21o, an o21ai), all at clock or fold edges, and at the stop the PMOS of the SAMPLE_ACK
    synchroniser's first flop at 1e103 V. The gated clock came from one sg13g2_lgcp_1 straight
    into 17 flops, and fold and capture from weak phase_gen inverters into about a dozen flops
-   each, so the logic now buffers all three (buf_4, buf_2, buf_2). That did not cure the stop:
-   with the buffers and the reworked capture path the ff_cold package path stopped at 1.002 us
-   at vddd_l (design run of 2026-12-22). The restart from a saved state is not built, so the
-   stops stay in ``signoff/pending`` with a 'tool:' reason.
+   each, so buffering all three (buf_4, buf_2, buf_2) was tried with the reworked capture
+   path. It made things worse: the ff_cold package path stopped at 1.002 us, and at tt the
+   package and clean runs stopped at 2.656 us (vddd_l) and 2.306 us (clk) with about 6.7
+   Newton iterations a timepoint against 3.4 before (design runs of 2026-12-22). The buffers
+   were taken out again. The restart from a saved state is not built, so the stops stay in
+   ``signoff/pending`` with a 'tool:' reason.
 
 Cost of a whole-channel run
    A Newton iteration costs 13 to 25 ms with about 2,000 standard-cell transistors and 250

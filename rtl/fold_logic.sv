@@ -48,32 +48,19 @@ module fold_logic #(
   logic hold_meta, hold_sync;
   logic ack_meta, ack_sync;
   logic int_rst_n;
-  logic gate_enable, gclk_gated, gclk;
-  logic fold_clk, capture_clk;
-
-  // Buffer fold and capture into their flops
-  // Both come from weak phase_gen inverters, and each clocks about a dozen flops.
-  sg13g2_buf_2 fold_buffer (
-      .X(fold_clk),
-      .A(fold)
-  );
-
-  sg13g2_buf_2 capture_buffer (
-      .X(capture_clk),
-      .A(capture)
-  );
+  logic gate_enable, gclk;
 
   // Arm the counter at the base capture
   // The counter stays cleared from INTEGRATE rising until the base capture, so
   // folds that come before it are never counted.
   assign arm_rst_n = rst_n & ~clear;
 
-  always_ff @(posedge capture_clk or negedge arm_rst_n)
+  always_ff @(posedge capture or negedge arm_rst_n)
     if (!arm_rst_n) armed <= 1'b0;
     else armed <= 1'b1;
 
   // Count folds at the end of phi2
-  always_ff @(negedge fold_clk or negedge armed)
+  always_ff @(negedge fold or negedge armed)
     if (!armed) begin
       fold_count  <= '0;
       wrapped     <= 1'b0;
@@ -97,12 +84,12 @@ module fold_logic #(
   // Mark each capture for the fold counter
   // phase_gen blocks triggers while capture is high, so the toggle is still at
   // every fold edge.
-  always_ff @(posedge capture_clk or negedge arm_rst_n)
+  always_ff @(posedge capture or negedge arm_rst_n)
     if (!arm_rst_n) capture_toggle <= 1'b0;
     else capture_toggle <= ~capture_toggle;
 
   // Copy the count at the capture edge, after the hold switch has opened
-  always_ff @(posedge capture_clk or negedge rst_n)
+  always_ff @(posedge capture or negedge rst_n)
     if (!rst_n) begin
       count    <= '0;
       overflow <= 1'b0;
@@ -123,17 +110,9 @@ module fold_logic #(
   assign gate_enable = !(state == INTEGRATING && integrate_sync) && !(state == IDLE && !integrate_sync);
 
   sg13g2_lgcp_1 clock_gate (
-      .GCLK(gclk_gated),
+      .GCLK(gclk),
       .CLK (clk),
       .GATE(gate_enable)
-  );
-
-  // Buffer the gated clock into its 17 flops
-  // The gate's own output edge is slow at that load, and a slow edge into many
-  // flops at once is where the whole-channel transient loses its Newton iterates.
-  sg13g2_buf_4 clock_buffer (
-      .X(gclk),
-      .A(gclk_gated)
   );
 
   // Synchronise capture and SAMPLE_ACK

@@ -50,7 +50,7 @@ The whole-channel bench (`scripts/channel_bench.py`) runs the channel with the 2
 | 0.55 uA (`make channel-waveforms`) | stopped at 3.973 us (node vddd_l) | | | 3,441 s |
 | 67 pulses of 15 fC every 60 ns (`make channel-waveforms`) | end capture | 40 / 40 | 0.246 % (1012.4 against 1010.0 fC) | 4,011 s |
 
-The same recipe ran the package path through at ss_hot (COUNT 73, the ideal count at the wcs packet, 6,874 CPU-s with eight runs sharing the machine) and stopped at 1.99 us at ff_cold and 2.85 us at ss_cold on the circuit before the fold logic's capture input. With the reworked capture path and the buffered logic clocks the ff_cold package path stopped at 1.002 us. Every stop is the same mechanism, a Newton iterate of the kit's PSP103 that runs away to NaN while a chain of CMOS stages switches inside one step (see the design failures). In CI the channel bench is cut at 55 minutes, because one long run takes more than an hour of CPU, so the channel rows stay in `signoff/pending`. The coupling floor (`make channel-floor`) has no figure yet, since its clean runs stop at tt.
+The same recipe ran the package path through at ss_hot (COUNT 73, the ideal count at the wcs packet, 6,874 CPU-s with eight runs sharing the machine) and stopped at 1.99 us at ff_cold and 2.85 us at ss_cold on the circuit before the fold logic's capture input. With the reworked capture path and buffers on the logic's gated clock, fold and capture (since taken out again) the ff_cold package path stopped at 1.002 us, and at tt the package and clean runs stopped at 2.656 and 2.306 us. Every stop is the same mechanism, a Newton iterate of the kit's PSP103 that runs away to NaN while a chain of CMOS stages switches inside one step (see the design failures). In CI the channel bench is cut at 55 minutes, because one long run takes more than an hour of CPU, so the channel rows stay in `signoff/pending`. The coupling floor (`make channel-floor`) has no figure yet, since its clean runs stop at tt.
 
 The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`; all are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
