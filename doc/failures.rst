@@ -206,11 +206,24 @@ Whole-channel transient stops with 'timestep too small' (partly open)
    synchroniser's first flop at 1e103 V. The gated clock came from one sg13g2_lgcp_1 straight
    into 17 flops, and fold and capture from weak phase_gen inverters into about a dozen flops
    each, so buffering all three (buf_4, buf_2, buf_2) was tried with the reworked capture
-   path. It made things worse: the ff_cold package path stopped at 1.002 us, and at tt the
-   package and clean runs stopped at 2.656 us (vddd_l) and 2.306 us (clk) with about 6.7
-   Newton iterations a timepoint against 3.4 before (design runs of 2026-12-22). The buffers
-   were taken out again. The restart from a saved state is not built, so the stops stay in
-   ``signoff/pending`` with a 'tool:' reason.
+   path. It did not help: the ff_cold package path stopped at 1.002 us, and at tt the package
+   and clean runs stopped at 2.656 us (vddd_l) and 2.306 us (clk). The buffers were taken out
+   again. Without them the tt package path still stopped at 2.790 us (vddd_l), also at about
+   6.7 Newton iterations a timepoint against 3.4 on the package path before the capture
+   rework, while the clean case ran through at 3.7 (design runs of 2026-12-22). So the
+   reworked capture path (reset input, bypass and capture timers of phase_gen, and the
+   residue buffer's bypass) doubled the iterations on the package path, and which of its
+   edges does that is not found yet. The restart from a saved state is not built, so the
+   stops stay in ``signoff/pending`` with a 'tool:' reason.
+
+OVERLOAD after six folds on the clean supply (not reproduced)
+   An earlier clean-supply run with 1 ns edges, taken to its end through restarts from saved
+   state, went into OVERLOAD after six folds with the output at the rail. With the recipe the
+   clean case at tt ran to its end capture without a restart, COUNT 80 against an ideal 80,
+   OVERLOAD low and the output between 0.516 and 0.707 V (design run of 2026-12-22, commit
+   20837f1). The channel did its job there, so the earlier OVERLOAD came from that run's 1 ns
+   edges or its restarts. Which of the two was not pinned down, and the other corners are not
+   run.
 
 Cost of a whole-channel run
    A Newton iteration costs 13 to 25 ms with about 2,000 standard-cell transistors and 250

@@ -31,26 +31,28 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 
 | row of the specification | limit | figure | corner | run |
 |---|---|---|---|---|
-| packet over Cf | 0.2425 to 0.2575 V | 0.2490 to 0.2500 V | all four | fresh-clone CI run, 2026-12-22 |
-| ENC, estimate from .noise plus leakage shot noise | <= 600 e | 544.9 e (tt), 549.4 e (ss_hot) | tt, ss_hot | fresh-clone CI run, 2026-12-22 |
-| phase margin, reset closed | >= 60 deg | 65.3 deg worst | ss_cold | fresh-clone CI run, 2026-12-22 |
-| phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI run, 2026-12-22 |
-| static power, idle channel with CLK running | <= 300 uW | 296.6 uW | tt | fresh-clone CI run, 2026-12-22 |
-| supply ripple, referred to the input | <= 0.05 fC | 0.197 fC (tt), 0.414 fC (ss_hot), 0.341 fC (ss_cold), 0.161 fC (ff_cold), unmet | all | fresh-clone CI run, 2026-12-22 |
-| 2 pC count and reconstruction, counter coupling | see the specification | not measured | | see below |
-| packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2455 to 0.2523 V where the sample ran; 4 samples stop at the initial timepoint and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI run, 2026-12-22 |
+| packet over Cf | 0.2425 to 0.2575 V | 0.2491 to 0.2501 V | all four | fresh-clone CI run of commit 20837f1, 2026-12-22 |
+| ENC, estimate from .noise plus leakage shot noise | <= 600 e | 543.1 e (tt), 552.5 e (ss_hot) | tt, ss_hot | fresh-clone CI run of commit 20837f1, 2026-12-22 |
+| phase margin, reset closed | >= 60 deg | 65.3 deg worst | ss_cold | fresh-clone CI run of commit 20837f1, 2026-12-22 |
+| phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI run of commit 20837f1, 2026-12-22 |
+| static power, idle channel with CLK running | <= 300 uW | 296.4 uW | tt | fresh-clone CI run of commit 20837f1, 2026-12-22 |
+| supply ripple, referred to the input | <= 0.05 fC | 0.160 to 0.417 fC (worst at ss_hot), unmet | all four | fresh-clone CI run of commit 20837f1, 2026-12-22 |
+| 2 pC count and reconstruction, counter coupling | see the specification | not measured in CI (the tt package path stops at 2.790 us) | | see below |
+| packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2457 to 0.2519 V where the sample ran; 4 samples fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI run of commit 20837f1, 2026-12-22 |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
 The whole-channel bench (`scripts/channel_bench.py`) runs the channel with the 2 pC window twice, on the package path and on a clean logic supply, and spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain and the residue path's transfer curve. It prints the count beside the ideal count of the corner, the reconstructed charge and its error, and the CPU seconds, timepoints and Newton iterations of each long run. The long runs drive CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, run gear at reltol 1e-3 with a 0.2 ns maximum step, and start from nodesets that `scripts/nodesets.py` writes from a 15 ns run of the same corner. A run that stops is reported with its stop time and gives no figure.
 
-| run (design runs of 2026-12-22, tt, commit f98a7b0) | end | count / ideal | reconstructed error | CPU |
+| run (design runs of 2026-12-22, tt, commit f98a7b0 unless named) | end | count / ideal | reconstructed error | CPU |
 |---|---|---|---|---|
 | 2 pC at 0.5 uA, package path | end capture at 5.95 us | 80 / 80 | 0.021 % (2005.38 against 2004.95 fC) | 4,887 s, 62,281 timepoints, 213,296 iterations |
 | 2 pC at 0.5 uA, clean supply | stopped at 4.206 us (node xchan.xbias.pcas) | | | 2,889 s |
 | 0.55 uA (`make channel-waveforms`) | stopped at 3.973 us (node vddd_l) | | | 3,441 s |
 | 67 pulses of 15 fC every 60 ns (`make channel-waveforms`) | end capture | 40 / 40 | 0.246 % (1012.4 against 1010.0 fC) | 4,011 s |
+| after the capture rework (commit 20837f1): 2 pC at 0.5 uA, package path | stopped at 2.790 us (node vddd_l) | | | 1,924 s |
+| after the capture rework (commit 20837f1): 2 pC at 0.5 uA, clean supply | end capture | 80 / 80 | 0.0006 % (2004.94 against 2004.95 fC), OVERLOAD low, output 0.516 to 0.707 V | 3,250 s, 44,902 timepoints, 166,827 iterations |
 
-The same recipe ran the package path through at ss_hot (COUNT 73, the ideal count at the wcs packet, 6,874 CPU-s with eight runs sharing the machine) and stopped at 1.99 us at ff_cold and 2.85 us at ss_cold on the circuit before the fold logic's capture input. With the reworked capture path and buffers on the logic's gated clock, fold and capture (since taken out again) the ff_cold package path stopped at 1.002 us, and at tt the package and clean runs stopped at 2.656 and 2.306 us. Every stop is the same mechanism, a Newton iterate of the kit's PSP103 that runs away to NaN while a chain of CMOS stages switches inside one step (see the design failures). In CI the channel bench is cut at 55 minutes, because one long run takes more than an hour of CPU, so the channel rows stay in `signoff/pending`. The coupling floor (`make channel-floor`) has no figure yet, since its clean runs stop at tt.
+The same recipe ran the package path through at ss_hot (COUNT 73, the ideal count at the wcs packet, 6,874 CPU-s with eight runs sharing the machine) and stopped at 1.99 us at ff_cold and 2.85 us at ss_cold on the circuit before the fold logic's capture input. With the reworked capture path the tt package path stopped at 2.790 us at about 6.7 Newton iterations a timepoint, twice as many as before the rework, while the clean supply ran through, and with buffers on the logic's gated clock, fold and capture (since taken out again) the ff_cold package path stopped at 1.002 us and the tt package and clean runs at 2.656 and 2.306 us. Every stop is the same mechanism, a Newton iterate of the kit's PSP103 that runs away to NaN while a chain of CMOS stages switches inside one step (see the design failures). In CI the channel bench is cut at 55 minutes, because one long run takes more than an hour of CPU, so the channel rows stay in `signoff/pending`. The coupling floor (`make channel-floor`) has no figure yet: its run was stopped before its end to free the machine.
 
 The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`; all are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
@@ -62,7 +64,7 @@ The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner an
 
     make channel
 
-The tests build everything from source, run the project's own tests, sign off both configurations and print the open items:
+The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. Each configuration prints its wall time; in the fresh-clone CI run of commit 20837f1 the specification's configuration took 4,704 s and the block configuration 364 s, 5,070 s in all with installation:
 
     make check
 
