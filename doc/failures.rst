@@ -181,6 +181,21 @@ Charge gain from the window charge was 143 fF at ff_cold
    The core loses 0.37 nA of the 1 nA detector current to gate leakage at that corner. The
    charge gain comes from a separate 5 fC test step (90.5 fF).
 
+capture benches
+---------------
+
+Flowing-current bench gave no value at ss_hot and ss_cold
+   At 0.5 uA the output ran to the rail, so the held residue of the end capture lay above the
+   swept residue curve, the measure that inverts it failed, and the run was void. The bench
+   now prints the residue error of a capture only where its residue lies on the curve.
+
+Whole-channel bench could not find an included file
+   The spare packet run failed because the packet deck's include of phase_gen's reset levels
+   was relative to the deck. Resolving every relative include against the deck's folder then
+   broke the long runs, whose nodeset file is written in the run folder. The bench now
+   resolves an include beside the deck where that file exists and leaves the others to the run
+   folder.
+
 whole channel
 -------------
 

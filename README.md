@@ -46,13 +46,13 @@ The whole-channel bench (`scripts/channel_bench.py`) runs the channel with the 2
 | run (design runs of 2026-12-22, tt, commit f98a7b0 unless named) | end | count / ideal | reconstructed error | CPU |
 |---|---|---|---|---|
 | 2 pC at 0.5 uA, package path | end capture at 5.95 us | 80 / 80 | 0.021 % (2005.38 against 2004.95 fC) | 4,887 s, 62,281 timepoints, 213,296 iterations |
-| 2 pC at 0.5 uA, clean supply | stopped at 4.206 us (node xchan.xbias.pcas) | | | 2,889 s |
-| 0.55 uA (`make channel-waveforms`) | stopped at 3.973 us (node vddd_l) | | | 3,441 s |
+| 2 pC at 0.5 uA, clean supply | stopped at 4.206 us (node xchan.xbias.pcas) | | | |
+| 0.55 uA (`make channel-waveforms`) | stopped at 3.973 us (node vddd_l) | | | |
 | 67 pulses of 15 fC every 60 ns (`make channel-waveforms`) | end capture | 40 / 40 | 0.246 % (1012.4 against 1010.0 fC) | 4,011 s |
-| after the capture rework (commit 20837f1): 2 pC at 0.5 uA, package path | stopped at 2.790 us (node vddd_l) | | | 1,924 s |
+| after the capture rework (commit 20837f1): 2 pC at 0.5 uA, package path | stopped at 2.790 us (node vddd_l) | | | |
 | after the capture rework (commit 20837f1): 2 pC at 0.5 uA, clean supply | end capture | 80 / 80 | 0.0006 % (2004.94 against 2004.95 fC), OVERLOAD low, output 0.516 to 0.707 V | 3,250 s, 44,902 timepoints, 166,827 iterations |
 
-The same recipe ran the package path through at ss_hot (COUNT 73, the ideal count at the wcs packet, 6,874 CPU-s with eight runs sharing the machine) and stopped at 1.99 us at ff_cold and 2.85 us at ss_cold on the circuit before the fold logic's capture input. With the reworked capture path the tt package path stopped at 2.790 us at about 6.7 Newton iterations a timepoint, twice as many as before the rework, while the clean supply ran through, and with buffers on the logic's gated clock, fold and capture (since taken out again) the ff_cold package path stopped at 1.002 us and the tt package and clean runs at 2.656 and 2.306 us. Every stop is the same mechanism, a Newton iterate of the kit's PSP103 that runs away to NaN while a chain of CMOS stages switches inside one step (see the design failures). In CI the channel bench is cut at 55 minutes, because one long run takes more than an hour of CPU, so the channel rows stay in `signoff/pending`. The coupling floor (`make channel-floor`) has no figure yet: its run was stopped before its end to free the machine.
+The same recipe ran the package path through at ss_hot (COUNT 73, the ideal count at the wcs packet, 6,874 CPU-s with eight runs sharing the machine) and stopped at 1.99 us at ff_cold and 2.85 us at ss_cold on the circuit before the fold logic's capture input. With the reworked capture path the tt package path stopped at 2.790 us while the clean supply ran through, and with buffers on the logic's gated clock, fold and capture (since taken out again) the ff_cold package path stopped at 1.002 us and the tt package and clean runs at 2.656 and 2.306 us. Every stop is the same mechanism, a Newton iterate of the kit's PSP103 that runs away to NaN while a chain of CMOS stages switches inside one step (see the design failures). In CI the channel bench is cut at 55 minutes, because one long run takes more than an hour of CPU, so the channel rows stay in `signoff/pending`. The coupling floor (`make channel-floor`) has no figure yet: its run was stopped before its end to free the machine.
 
 The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`; all are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
