@@ -33,25 +33,16 @@ ibias vdda ibias 5u
 * detector: 2 pF, 1 nA leakage, 2 pC at 0.5 uA
 cdet in 0 2p
 ileak in 0 1n
-* Pulses of q_pulse every t_pulse, as particles leave them, stop after n_pulse: the second
-* train cancels the first.
-.if (pulses == 0)
-iin in 0 pwl(0 0 {t_in} 0 {t_in+1n} {i_in} {t_in+q_in/i_in} {i_in} {t_in+q_in/i_in+1n} 0)
-.else
-iin in 0 pulse(0 {q_pulse/1n} {t_in} 0.2n 0.2n 0.8n {t_pulse})
-iin_stop in 0 pulse(0 {-q_pulse/1n} {t_in+n_pulse*t_pulse} 0.2n 0.2n 0.8n {t_pulse})
-.endif
+* The input current, the clock, RST_N and INTEGRATE are in each run's source file, which
+* scripts/channel_bench.py writes for the time at which the run starts.
 
 * clock, reset and window through 50 Ohm
 * Edges of 0.1 ns keep the standard cells' first Newton iterates bounded; with 1 ns edges a chain
 * of flops switches inside one step and an iterate runs away to NaN.
-vclk clk_src 0 pulse(0 {vddd} 20n {t_edge} {t_edge} {25n-t_edge} 50n)
 rclk clk_src clk 50
 cpad_clk clk 0 0.2p
-vrst rst_src 0 pwl(0 0 100n 0 {100n+t_edge} {vddd})
 rrst rst_src rst_n 50
 cpad_rst rst_n 0 0.2p
-vint int_src 0 pwl(0 0 150n 0 {150n+t_edge} {vddd} {t_integrate_off} {vddd} {t_integrate_off+t_edge} 0)
 rint int_src integrate 50
 cpad_int integrate 0 0.2p
 

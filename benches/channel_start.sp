@@ -9,9 +9,10 @@
 .param package=1 t_in=1.6u q_in=2p i_in=0.5u t_integrate_off=5.8u
 .param t_edge=0.1n pulses=0 q_pulse=15f t_pulse=60n n_pulse=67
 .include $ROOT/benches/channel_fixture.spice
+.include $SOURCES
 
 * RST_N is low and CLK has not started by 15 ns, so the state is the reset state
-.option reltol=1e-3 method=gear
+.option reltol=1e-3 method=gear klu
 .tran 0.1n 15n 0 0.2n
 
 .control

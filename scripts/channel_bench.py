@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 import time
+from array import array
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,9 +108,12 @@ def packet_charge(current, t_first, t_last, folds):
 
 # decks and runs
 
-def deck_text(template, header, netlist, overrides=None):
+def deck_text(template, header, netlist, overrides=None, files=None):
+    """Deck of a template with its header, netlist, parameter overrides and run files ($NAME)."""
     text = Path(template).read_text()
     text = text.replace("$HEADER", str(header)).replace("$NETLIST", str(netlist))
+    for name, value in (files or {}).items():
+        text = text.replace(f"${name}", str(value))
     text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
     # Resolve includes beside the deck; any other relative include is written in the run folder.
@@ -176,14 +181,27 @@ def finish(process, deck):
     return text
 
 
-# long runs of each case: name, parameter overrides
+# long runs of each case: name, parameter overrides; "restart_at" asks for one restart at a
+# quiet moment before that time (the check that a restart leaves the result as it was)
 CASES = {
     "window": {"package": {"package": 1}, "clean": {"package": 0}},
     "flowing": {"package": {"package": 1, "t_stop": "6.9u", "q_in": "4p"}},
     "current": {"package": {"package": 1, "i_in": "0.55u"}},
     "pulses": {"package": {"package": 1, "pulses": 1, "n_pulse": 67, "q_pulse": "15f"}},
     "floor": {"clean": {"package": 0}, "clean_half_step": {"package": 0, "t_max": "0.1n"}},
+    "restart": {"clean": {"package": 0}, "clean_restarted": {"package": 0, "restart_at": "3.3u"}},
 }
+
+# A run that stops is taken up again from the state of a quiet moment at least 20 ns before the
+# stop, at most this many times for one long run.
+MAX_RESTARTS = 12
+RESTART_BEFORE_STOP = 20e-9
+# Nodes between a package resistor and its inductor are left free at a restart: the operating
+# point then shorts the inductor, so its current is the one that the resistor's drop sets.
+FREE_AT_RESTART = ("vddd_l", "vss_l")
+# Vectors that the measurement reads
+MEASURED = ("res", "sample_ack", "data_valid", *[f"c{index}" for index in range(8)], "overflow", "overload",
+            "xchan.hold", "xchan.out", "xchan.fold", "clk", "vddd_pin")
 
 
 def injected_charge(case, t_end):
@@ -196,16 +214,324 @@ def injected_charge(case, t_end):
     return 2e-12
 
 
+# parameters and time-dependent sources
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def si_value(word):
+    """A SPICE number with its scale suffix: 1.6u, 15f, 67."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkg])?[a-z]*", word.strip().lower())
+    if not match:
+        raise BenchError(f"cannot read '{word}' as a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def deck_params(text):
+    """Values of the .param lines of a deck whose values are plain numbers."""
+    params = {}
+    for line in text.splitlines():
+        if re.match(r"(?i)^\.param\b", line):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                if not value.startswith("{"):
+                    params[name.lower()] = si_value(value)
+    return params
+
+
+def pwl_from(points, t0):
+    """A piecewise-linear source from t0 on, as a pwl() or a constant: (time, value) corners with
+    SPICE values; t0 must lie on a flat part."""
+    for (ta, va), (tb, vb) in zip(points, points[1:]):
+        if ta < t0 < tb and va != vb:
+            raise BenchError(f"a restart at {t0 * 1e9:.1f} ns falls inside an edge of a source")
+    before = [value for time, value in points if time <= t0]
+    after = [(time - t0, value) for time, value in points if time > t0]
+    if not after:
+        return before[-1]
+    corners = [(0.0, before[-1])] + after if after[0][0] > 0 else after
+    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in corners) + ")"
+
+
+def next_edge(first, period, t0):
+    """Delay from t0 to the next start of a pulse train that began at first."""
+    if t0 <= first:
+        return first - t0
+    return first + period * math.ceil((t0 - first) / period - 1e-6) - t0
+
+
+def source_corners(p):
+    """Corner times of the time-dependent sources, in the window's time."""
+    t_edge = p["t_edge"]
+    corners = [100e-9, 100e-9 + t_edge, 150e-9, 150e-9 + t_edge, p["t_integrate_off"], p["t_integrate_off"] + t_edge]
+    if not p["pulses"]:
+        t_flow = p["q_in"] / p["i_in"]
+        corners += [p["t_in"], p["t_in"] + 1e-9, p["t_in"] + t_flow, p["t_in"] + t_flow + 1e-9]
+    return corners
+
+
+def source_lines(p, t0):
+    """The clock, RST_N, INTEGRATE and the input current from t0 of the window on."""
+    t_edge = p["t_edge"]
+    phase = (t0 - 20e-9) % 50e-9
+    if t0 > 20e-9 and not 25e-9 + t_edge < phase < 50e-9 - 1e-12:
+        raise BenchError(f"a restart at {t0 * 1e9:.1f} ns falls where the clock is not low")
+    lines = [f"* written by scripts/channel_bench.py for a run that starts at {t0:.9g} s of the window",
+             "* clock: rises at 20 ns and every 50 ns after, high for 25 ns",
+             f"vclk clk_src 0 pulse(0 {{vddd}} {next_edge(20e-9, 50e-9, t0):.6g} {{t_edge}} {{t_edge}} "
+             f"{{25n-t_edge}} 50n)",
+             "* RST_N rises at 100 ns, INTEGRATE at 150 ns and falls at t_integrate_off",
+             f"vrst rst_src 0 {pwl_from([(0, 0), (100e-9, 0), (100e-9 + t_edge, '{vddd}')], t0)}",
+             f"vint int_src 0 {pwl_from([(0, 0), (150e-9, 0), (150e-9 + t_edge, '{vddd}'), (p['t_integrate_off'], '{vddd}'), (p['t_integrate_off'] + t_edge, 0)], t0)}"]
+    if not p["pulses"]:
+        t_flow = p["q_in"] / p["i_in"]
+        lines += ["* q_in at i_in from t_in, with 1 ns edges",
+                  f"iin in 0 {pwl_from([(0, 0), (p['t_in'], 0), (p['t_in'] + 1e-9, '{i_in}'), (p['t_in'] + t_flow, '{i_in}'), (p['t_in'] + t_flow + 1e-9, 0)], t0)}"]
+    else:
+        # Pulses of q_pulse every t_pulse, as particles leave them, stop after n_pulse: the
+        # second train cancels the first.
+        t_stop_train = p["t_in"] + p["n_pulse"] * p["t_pulse"]
+        for start in (p["t_in"], t_stop_train):
+            inside = (t0 - start) % p["t_pulse"]
+            if t0 > start and inside < 1.4e-9:
+                raise BenchError(f"a restart at {t0 * 1e9:.1f} ns falls inside an input pulse")
+        lines += ["* q_pulse every t_pulse from t_in; the second train cancels the first after n_pulse",
+                  f"iin in 0 pulse(0 {{q_pulse/1n}} {next_edge(p['t_in'], p['t_pulse'], t0):.6g} 0.2n 0.2n 0.8n {{t_pulse}})",
+                  f"iin_stop in 0 pulse(0 {{-q_pulse/1n}} {next_edge(t_stop_train, p['t_pulse'], t0):.6g} 0.2n 0.2n 0.8n {{t_pulse}})"]
+    return "\n".join(lines) + "\n"
+
+
+# raw files and the state of a restart
+
+def read_raw(path):
+    """Names, kinds and columns of an ngspice binary raw file of a transient."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path} is not an ngspice binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        first = header.index("Variables:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: cannot read the raw header") from None
+    if not any(line.startswith("Flags:") and "real" in line for line in header):
+        raise BenchError(f"{path}: not a real-valued plot")
+    variables = [line.split()[1:3] for line in header[first:first + count]]
+    if len(variables) != count or any(len(words) != 2 for words in variables):
+        raise BenchError(f"{path}: the variable list does not match its count")
+    values = array("d")
+    values.frombytes(data[marker + len(b"Binary:\n"):marker + len(b"Binary:\n") + 8 * count * points])
+    if len(values) != count * points or points < 2:
+        raise BenchError(f"{path}: expected {points} points of {count} values")
+    if sys.byteorder != "little":
+        values.byteswap()
+    columns = {node_name(name.lower()): values[index::count] for index, (name, _) in enumerate(variables)}
+    kinds = {node_name(name.lower()): kind for name, kind in variables}
+    if variables[0][0].lower() != "time":
+        raise BenchError(f"{path}: the first variable is not time")
+    return columns, kinds
+
+
+def node_name(name):
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
+def state_lines(columns, kinds, index):
+    """.ic lines that hold every node at its voltage of one point, except the free ones."""
+    lines = []
+    for node, kind in kinds.items():
+        if kind != "voltage" or "#" in node or node in FREE_AT_RESTART:
+            continue
+        value = columns[node][index]
+        if not math.isfinite(value):
+            raise BenchError(f"node {node} is not finite at the restart")
+        lines.append(f".ic v({node})={value:.9g}")
+    if len(lines) < 100:
+        raise BenchError(f"only {len(lines)} node voltages for a restart")
+    return lines
+
+
+def quiet_moment(columns, t0, t_stop, p, logic_high):
+    """Latest nanosecond at least RESTART_BEFORE_STOP before t_stop, after t0, with the clock low,
+    no source edge near, and no fold, hold or sample request changing within 5 ns."""
+    time = columns["time"]
+    step = 1e-9
+    corners = source_corners(p)
+    for index in range(len(time) - 1, -1, -1):
+        moment = t0 + time[index]
+        if moment > t_stop - RESTART_BEFORE_STOP or moment > t0 + time[-1] - 5e-9:
+            continue
+        if moment <= t0 + 10e-9 or moment < 200e-9:
+            return None
+        phase = (moment - 20e-9) % 50e-9
+        if not 25e-9 + p["t_edge"] + 2e-9 <= phase <= 48e-9:
+            continue
+        if any(abs(moment - corner) < 3e-9 for corner in corners):
+            continue
+        if p["pulses"] and any(moment > start and (moment - start) % p["t_pulse"] < 3e-9
+                               for start in (p["t_in"], p["t_in"] + p["n_pulse"] * p["t_pulse"])):
+            continue
+        near = range(max(index - 5, 0), min(index + 6, len(time)))
+        if any(columns["xchan.fold"][k] > 0.1 * logic_high for k in near):
+            continue
+        if any((columns[name][k] > logic_high / 2) != (columns[name][index] > logic_high / 2)
+               for name in ("xchan.hold", "sample_ack", "data_valid") for k in near):
+            continue
+        if abs(time[index] - round(time[index] / step) * step) > 1e-13:
+            continue
+        return index
+    return None
+
+
+# measurement of the stitched waveforms
+
+def crossing(time, values, level, rise):
+    """Time of the rise-th upward crossing of level, linearly interpolated."""
+    seen = 0
+    for k in range(1, len(time)):
+        if values[k - 1] < level <= values[k]:
+            seen += 1
+            if seen == rise:
+                return time[k - 1] + (level - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
+    raise BenchError(f"no rising crossing number {rise} of {level:.3f} V")
+
+
+def value_at(time, values, moment):
+    for k in range(1, len(time)):
+        if time[k - 1] <= moment <= time[k]:
+            share = (moment - time[k - 1]) / (time[k] - time[k - 1]) if time[k] > time[k - 1] else 0.0
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    raise BenchError(f"{moment * 1e6:.4f} us lies outside the run")
+
+
+def measure(waves):
+    """The channel's figures from its waveforms, as the measurements of the deck once read them."""
+    time = waves["time"]
+    high = max(waves["vddd_pin"])
+    mid = high / 2
+    found = {"logic_high": high}
+    found["t_base"] = crossing(time, waves["xchan.hold"], mid, 1)
+    found["t_end"] = crossing(time, waves["xchan.hold"], mid, 2)
+    found["res_base"] = value_at(time, waves["res"], crossing(time, waves["sample_ack"], mid, 1))
+    found["res_end"] = value_at(time, waves["res"], crossing(time, waves["sample_ack"], mid, 2))
+    t_read = crossing(time, waves["data_valid"], mid, 1) + 20e-9
+    for index in range(8):
+        found[f"bit{index}"] = value_at(time, waves[f"c{index}"], t_read)
+    found["bit_overflow"] = value_at(time, waves["overflow"], t_read)
+    found["bit_overload"] = value_at(time, waves["overload"], t_read)
+    inside = [v for moment, v in zip(time, waves["xchan.out"]) if found["t_base"] <= moment <= found["t_end"]]
+    found["out_min"], found["out_max"] = min(inside), max(inside)
+    return found
+
+
+# long runs with restarts
+
+def long_run(folder, name, header, netlist, values):
+    """One long run from its nodesets to its end, taken up again from a quiet moment after each
+    stop; returns the stitched waveforms, the cost and the restart times."""
+    values = dict(values)
+    restart_at = si_value(values.pop("restart_at")) if "restart_at" in values else None
+    template = ROOT / "benches/channel_run.sp"
+    params = deck_params(deck_text(template, header, netlist, values, {"SOURCES": "x", "STATE": "x", "RAW": "x", "SAVE": "x"}))
+    state, t0 = "nodesets.spice", 0.0
+    pieces, restarts, stops = [], [], []
+    cost = {"cpu_s": 0.0, "timepoints": 0.0, "iterations": 0.0}
+    for segment in range(MAX_RESTARTS + 1):
+        stem = f"channel_{name}" + (f"_r{segment}" if segment else "")
+        run_values = dict(values, t0=f"{t0:.9g}")
+        if restart_at is not None and segment == 0:
+            run_values["t_stop"] = f"{restart_at + 30e-9:.9g}"
+        (folder / f"{stem}_sources.spice").write_text(source_lines(params, t0))
+        text = deck_text(template, header, netlist, run_values,
+                         {"SOURCES": f"{stem}_sources.spice", "STATE": state, "RAW": f"{stem}.raw",
+                          "SAVE": "channel_save.spice"})
+        process, deck = start(folder, stem, text)
+        process.wait()
+        log = deck.with_suffix(".log").read_text(errors="replace")
+        for key, number in run_cost(log).items():
+            cost[key] += number
+        stopped = stop_time(log)
+        errors = [line.strip() for line in log.splitlines()
+                  if re.search(r"^\s*(Error|ERROR|Fatal)\b|Unable to open", line)]
+        if stopped is None and (process.returncode or errors or "channel_written = 1" not in log):
+            raise BenchError(f"{deck.name} failed: {(errors or ['exit code ' + str(process.returncode)])[0]}")
+        columns, kinds = read_raw(folder / f"{stem}.raw")
+        planned = restart_at is not None and segment == 0
+        if stopped is None and not planned:
+            pieces.append((t0, {key: columns[key] for key in ("time", *MEASURED)}))
+            (folder / f"{stem}.raw").unlink()
+            print(f"channel: {stem} ran to its end", flush=True)
+            return pieces, cost, restarts, stops
+        if stopped is not None:
+            if math.isnan(stopped):
+                raise BenchError(f"{deck.stem} stopped without a time")
+            stops.append(t0 + stopped)
+            print(f"channel: {stem} stopped at {(t0 + stopped) * 1e6:.4f} us ('timestep too small')", flush=True)
+            t_stop = t0 + stopped
+        else:
+            t_stop = restart_at
+        index = quiet_moment(columns, t0, t_stop, params, max(columns["vddd_pin"]))
+        if index is None:
+            raise BenchError(f"{deck.stem} stopped at {t_stop * 1e6:.4f} us with no quiet moment to restart from")
+        moment = t0 + columns["time"][index]
+        restarts.append(moment)
+        pieces.append((t0, {key: columns[key][:index] for key in ("time", *MEASURED)}))
+        ic = folder / f"channel_{name}_state{segment + 1}.spice"
+        ic.write_text(f"* written by scripts/channel_bench.py: every node at {moment:.9g} s of the window, "
+                      f"except {' and '.join(FREE_AT_RESTART)}\n" + "\n".join(state_lines(columns, kinds, index)) + "\n")
+        (folder / f"{stem}.raw").unlink()
+        print(f"channel: {name} restarts from {moment * 1e6:.4f} us", flush=True)
+        state, t0 = ic.name, moment
+    raise BenchError(f"channel_{name} stopped {len(stops)} times, more than {MAX_RESTARTS} restarts")
+
+
+def stitched(pieces):
+    """One set of waveforms in the window's time from the pieces of a run."""
+    waves = {}
+    for t0, columns in pieces:
+        for key, column in columns.items():
+            shifted = [t0 + moment for moment in column] if key == "time" else list(column)
+            waves.setdefault(key, []).extend(shifted)
+    return waves
+
+
 def write_nodesets(folder, header, netlist):
     """Operating-point guesses from a short run of the same corner."""
-    text = finish(*start(folder, "channel_start", deck_text(ROOT / "benches/channel_start.sp", header, netlist)))
+    params = deck_params(deck_text(ROOT / "benches/channel_run.sp", header, netlist, None,
+                                   {"SOURCES": "x", "STATE": "x", "RAW": "x", "SAVE": "x"}))
+    (folder / "channel_start_sources.spice").write_text(source_lines(params, 0.0))
+    text = finish(*start(folder, "channel_start", deck_text(ROOT / "benches/channel_start.sp", header, netlist, None,
+                                                            {"SOURCES": "channel_start_sources.spice"})))
     read_values(text, ["channel_start_done"])
     written = subprocess.run([sys.executable, str(ROOT / "scripts/nodesets.py"), "channel_state.raw", "nodesets.spice"],
                              cwd=folder, capture_output=True, text=True)
     print(written.stdout.strip(), written.stderr.strip(), flush=True)
     if written.returncode:
         raise BenchError("no nodesets from the short run")
+    nodes = saved_nodes((folder / "channel_state.raw").read_text(errors="replace"))
+    (folder / "channel_save.spice").write_text(
+        "* written by scripts/channel_bench.py: every circuit node of the short run\n"
+        + "\n".join(f".save v({node})" for node in nodes) + "\n")
     (folder / "channel_state.raw").unlink()
+
+
+def saved_nodes(text):
+    """Circuit nodes of an ngspice ASCII raw file: voltages, without the devices' inner nodes."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError("the short run's raw file has no variable list") from None
+    nodes = []
+    for line in lines[first:first + count]:
+        words = line.split()
+        if len(words) >= 3 and words[2] == "voltage" and "#" not in words[1]:
+            nodes.append(node_name(words[1].lower()))
+    if len(nodes) < 100:
+        raise BenchError(f"the short run's raw file names only {len(nodes)} nodes")
+    return nodes
 
 
 def run_channel(args):
@@ -215,7 +541,8 @@ def run_channel(args):
     began = time.time()
 
     write_nodesets(folder, header, netlist)
-    long_runs = {name: start(folder, f"channel_{name}", deck_text(ROOT / "benches/channel_run.sp", header, netlist, values))
+    pool = ThreadPoolExecutor(max_workers=len(CASES[args.case]))
+    long_runs = {name: pool.submit(long_run, folder, name, header, netlist, values)
                  for name, values in CASES[args.case].items()}
 
     # spare core and residue path, meanwhile
@@ -228,28 +555,33 @@ def run_channel(args):
     print(f"cf_eff_ff = {spare['cf_eff_ff']:.4f}")
     print(f"qpkt_fc = {spare['qpkt_fc']:.4f}")
 
-    names = ["t_base", "t_end", "res_base", "res_end", "channel_done", "logic_high", "bit_overflow", "bit_overload",
-             "out_min", "out_max", *[f"bit{index}" for index in range(8)]]
     results, failures = {}, []
-    for name, (process, deck) in long_runs.items():
+    for name, future in long_runs.items():
         try:
-            text = finish(process, deck)
+            pieces, cost, restarts, stops = future.result()
         except BenchError as error:
-            text = deck.with_suffix(".log").read_text(errors="replace")
-            failures.append(str(error))
-            print(f"channel: {error}", flush=True)
-        cost = run_cost(text)
+            failures.append(f"{name}: {error}")
+            print(f"channel: {name}: {error}", flush=True)
+            continue
         print(f"{name}_cpu_s = {cost['cpu_s']:.1f}")
         print(f"{name}_timepoints = {cost['timepoints']:.0f}")
         print(f"{name}_iterations = {cost['iterations']:.0f}")
-        if failures and failures[-1].startswith(deck.stem):
+        print(f"{name}_restarts = {len(restarts)}")
+        for stop, moment in zip(stops, restarts):
+            print(f"channel: {name} stopped at {stop * 1e6:.4f} us and went on from {moment * 1e6:.4f} us")
+        try:
+            values = measure(stitched(pieces))
+            values["count"] = decode_count([values[f"bit{index}"] for index in range(8)], values["bit_overflow"],
+                                           values["logic_high"])
+            values["v_base"] = invert_curve(curve, values["res_base"])
+            values["v_end"] = invert_curve(curve, values["res_end"])
+        except BenchError as error:
+            failures.append(f"{name}: {error}")
+            print(f"channel: {name}: {error}", flush=True)
             continue
-        values = read_values(text, names)
-        values["count"] = decode_count([values[f"bit{index}"] for index in range(8)], values["bit_overflow"], values["logic_high"])
-        values["v_base"] = invert_curve(curve, values["res_base"])
-        values["v_end"] = invert_curve(curve, values["res_end"])
         values["q_rec"] = reconstruct(values["count"], qpkt, cf_eff, values["v_base"], values["v_end"])
         results[name] = values
+    pool.shutdown()
 
     for name, values in results.items():
         window = values["t_end"] - values["t_base"]
@@ -264,6 +596,8 @@ def run_channel(args):
         print(f"{prefix}overload = {int(values['bit_overload'] > values['logic_high'] / 2)}")
         print(f"{prefix}out_min_v = {values['out_min']:.4f}")
         print(f"{prefix}out_max_v = {values['out_max']:.4f}")
+        print(f"{prefix}res_base_v = {values['res_base']:.6f}")
+        print(f"{prefix}res_end_v = {values['res_end']:.6f}")
         print(f"{prefix}v_base = {values['v_base']:.6f}")
         print(f"{prefix}v_end = {values['v_end']:.6f}")
         print(f"{prefix}q_true_fc = {q_true * 1e15:.4f}")
@@ -274,6 +608,8 @@ def run_channel(args):
         print(f"coupling_fc = {abs(results['package']['q_rec'] - results['clean']['q_rec']) * 1e15:.5f}")
     if "clean" in results and "clean_half_step" in results:
         print(f"floor_fc = {abs(results['clean']['q_rec'] - results['clean_half_step']['q_rec']) * 1e15:.5f}")
+    if "clean" in results and "clean_restarted" in results:
+        print(f"restart_shift_fc = {abs(results['clean']['q_rec'] - results['clean_restarted']['q_rec']) * 1e15:.5f}")
     print(f"channel_wall_s = {time.time() - began:.1f}")
     if failures:
         raise BenchError("; ".join(failures))

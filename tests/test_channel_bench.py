@@ -1,7 +1,9 @@
 """Whole-channel bench arithmetic"""
 
+import math
 import sys
 import tempfile
+from array import array
 import unittest
 from pathlib import Path
 
@@ -153,6 +155,146 @@ class Decks(unittest.TestCase):
             deck.write_text(".include state.spice\n.end\n")
             with self.assertRaises(bench.BenchError):
                 bench.deck_text(deck, "/h.spice", "/n.spice")
+
+
+PARAMS = {"t_edge": 0.1e-9, "t_in": 1.6e-6, "q_in": 2e-12, "i_in": 0.5e-6, "t_integrate_off": 5.8e-6,
+          "pulses": 0, "q_pulse": 15e-15, "t_pulse": 60e-9, "n_pulse": 67}
+
+
+class Sources(unittest.TestCase):
+
+    def test_numbers_with_scale(self):
+        self.assertAlmostEqual(bench.si_value("1.6u"), 1.6e-6, places=18)
+        self.assertAlmostEqual(bench.si_value("15f"), 15e-15, places=25)
+        self.assertEqual(bench.si_value("67"), 67)
+        self.assertAlmostEqual(bench.si_value("2meg"), 2e6)
+        with self.assertRaises(bench.BenchError):
+            bench.si_value("{t_in}")
+
+    def test_parameters_of_a_deck(self):
+        params = bench.deck_params("* t\n.param package=1 t_in=1.6u t_run={t_stop}\n.PARAM t_edge=0.1n\n")
+        self.assertEqual(sorted(params), ["package", "t_edge", "t_in"])
+        self.assertAlmostEqual(params["t_edge"], 0.1e-9, places=20)
+
+    def test_piecewise_linear_from_the_start(self):
+        corners = [(0, 0), (100e-9, 0), (100.1e-9, "{vddd}")]
+        self.assertEqual(bench.pwl_from(corners, 0.0), "pwl(0 0 1e-07 0 1.001e-07 {vddd})")
+
+    def test_piecewise_linear_shifted(self):
+        corners = [(0, 0), (150e-9, 0), (150.1e-9, "{vddd}"), (5.8e-6, "{vddd}"), (5.8001e-6, 0)]
+        self.assertEqual(bench.pwl_from(corners, 3e-6), "pwl(0 {vddd} 2.8e-06 {vddd} 2.8001e-06 0)")
+        self.assertEqual(bench.pwl_from(corners, 6e-6), 0)
+
+    def test_restart_inside_an_edge_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.pwl_from([(0, 0), (1e-9, "{i_in}")], 0.5e-9)
+
+    def test_next_pulse(self):
+        self.assertAlmostEqual(bench.next_edge(20e-9, 50e-9, 0.0), 20e-9, places=20)
+        self.assertAlmostEqual(bench.next_edge(20e-9, 50e-9, 1.005e-6), 15e-9, places=15)
+        self.assertAlmostEqual(bench.next_edge(20e-9, 50e-9, 1.02e-6), 0.0, places=15)
+
+    def test_sources_at_the_start(self):
+        text = bench.source_lines(PARAMS, 0.0)
+        self.assertIn("vclk clk_src 0 pulse(0 {vddd} 2e-08 {t_edge} {t_edge} {25n-t_edge} 50n)", text)
+        self.assertIn("iin in 0 pwl(0 0 1.6e-06 0 1.601e-06 {i_in} 5.6e-06 {i_in} 5.601e-06 0)", text)
+
+    def test_sources_of_a_restart(self):
+        text = bench.source_lines(PARAMS, 3.005e-6)
+        self.assertIn("vrst rst_src 0 {vddd}", text)
+        self.assertIn("pulse(0 {vddd} 1.5e-08 ", text)
+
+    def test_restart_with_the_clock_high_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.source_lines(PARAMS, 3.03e-6)
+
+    def test_restart_inside_an_input_pulse_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.source_lines(dict(PARAMS, pulses=1), 1.6e-6 + 3 * 60e-9 + 0.5e-9)
+
+
+def binary_raw(names, rows):
+    """An ngspice binary raw file of a transient, built here."""
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    data = array("d", [value for row in rows for value in row])
+    if sys.byteorder != "little":
+        data.byteswap()
+    return ("\n".join(lines) + "\nBinary:\n").encode() + data.tobytes()
+
+
+class Restarts(unittest.TestCase):
+
+    def test_read_binary_raw(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.raw"
+            path.write_bytes(binary_raw(["time", "v(a)", "b#dbody"], [(0, 1, 2), (1e-9, 3, 4)]))
+            columns, kinds = bench.read_raw(path)
+        self.assertEqual(list(columns["a"]), [1, 3])
+        self.assertEqual(kinds["b#dbody"], "voltage")
+
+    def test_short_binary_raw_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.raw"
+            path.write_bytes(binary_raw(["time", "v(a)"], [(0, 1), (1e-9, 3)])[:-8])
+            with self.assertRaises(bench.BenchError):
+                bench.read_raw(path)
+
+    def test_state_holds_nodes_but_not_inner_or_free_ones(self):
+        names = ["time", "vddd_l", "b#dbody"] + [f"n{index}" for index in range(120)]
+        columns = {name: [0.5, 0.7] for name in names}
+        kinds = {name: "time" if name == "time" else "voltage" for name in names}
+        lines = bench.state_lines(columns, kinds, 1)
+        self.assertEqual(len(lines), 120)
+        self.assertEqual(lines[0], ".ic v(n0)=0.7")
+
+    def test_state_with_a_nan_fails(self):
+        names = [f"n{index}" for index in range(120)]
+        columns = {name: [math.nan] for name in names}
+        with self.assertRaises(bench.BenchError):
+            bench.state_lines(columns, {name: "voltage" for name in names}, 0)
+
+    def test_quiet_moment(self):
+        time = [index * 1e-9 for index in range(400)]
+        columns = {"time": time, "xchan.hold": [0.0] * 400, "sample_ack": [0.0] * 400, "data_valid": [0.0] * 400,
+                   "xchan.fold": [1.2 if 330 <= index <= 340 else 0.0 for index in range(400)]}
+        index = bench.quiet_moment(columns, 3e-6, 3e-6 + 390e-9, PARAMS, 1.2)
+        moment = 3e-6 + time[index]
+        self.assertLessEqual(moment, 3e-6 + 370e-9)
+        self.assertGreaterEqual((moment - 20e-9) % 50e-9, 27e-9)
+        self.assertFalse(any(330 <= k <= 340 for k in range(index - 5, index + 6)))
+
+    def test_no_quiet_moment(self):
+        time = [index * 1e-9 for index in range(30)]
+        columns = {"time": time, "xchan.hold": [0.0] * 30, "sample_ack": [0.0] * 30, "data_valid": [0.0] * 30,
+                   "xchan.fold": [0.0] * 30}
+        self.assertIsNone(bench.quiet_moment(columns, 3e-6, 3e-6 + 29e-9, PARAMS, 1.2))
+
+    def test_crossing_and_value(self):
+        time, values = [0, 1, 2, 3, 4], [0, 1, 0, 1, 1]
+        self.assertAlmostEqual(bench.crossing(time, values, 0.5, 2), 2.5)
+        self.assertAlmostEqual(bench.value_at(time, values, 1.25), 0.75)
+        with self.assertRaises(bench.BenchError):
+            bench.crossing(time, values, 0.5, 3)
+
+    def test_stitched_pieces(self):
+        waves = bench.stitched([(0.0, {"time": [0, 1e-9], "a": [1, 2]}), (2e-9, {"time": [0, 1e-9], "a": [3, 4]})])
+        for moment, expected in zip(waves["time"], [0, 1e-9, 2e-9, 3e-9]):
+            self.assertAlmostEqual(moment, expected, places=20)
+        self.assertEqual(waves["a"], [1, 2, 3, 4])
+
+    def test_nodes_of_a_short_run(self):
+        names = "".join(f"\t{index}\tv(n{index})\tvoltage\n" for index in range(1, 121))
+        text = f"No. Variables: 122\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n{names}\t121\tm1#dbody\tvoltage\nValues:\n"
+        nodes = bench.saved_nodes(text)
+        self.assertEqual((len(nodes), nodes[0]), (120, "n1"))
+
+    def test_too_few_nodes_fail(self):
+        text = ("No. Variables: 4\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(xchan.a)\tvoltage\n"
+                "\t2\txchan.m1#dbody\tvoltage\n\t3\tvdda#branch\tcurrent\nValues:\n")
+        with self.assertRaises(bench.BenchError):
+            bench.saved_nodes(text)
 
 
 if __name__ == "__main__":
