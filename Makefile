@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test channel channel-flowing channel-waveforms channel-floor psp-diagnostic check logic-reset logic-cases plots clean
+.PHONY: all netlists logic test channel channel-flowing channel-waveforms channel-floor channel-restart psp-diagnostic check logic-reset logic-cases plots clean
 .NOTPARALLEL:
 
 all: netlists logic
@@ -104,6 +104,10 @@ channel-waveforms: all
 # numerical floor of the coupling figure: the clean case again at half the maximum step (not in CI)
 channel-floor: all
 	signoff sim signoff/blocks.toml channel_floor --corner tt --out build/run/channel_floor
+
+# the restart from a saved state against a run without one: the clean case at tt (not in CI)
+channel-restart: all
+	signoff sim signoff/blocks.toml channel_restart --corner tt --out build/run/channel_restart
 
 # the kit's PSP103 with a report of every evaluation off the rails, for diagnosis only
 psp-diagnostic:

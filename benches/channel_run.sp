@@ -15,10 +15,9 @@
 .include $STATE
 
 * The header asks for reltol=1e-4. The whole channel runs gear at reltol=1e-3 with a 0.2 ns
-* maximum step, since a longer step lets the fold and clock chains switch inside one step. KLU
-* factors the matrix in a third of the time that Sparse 1.3 takes.
+* maximum step, since a longer step lets the fold and clock chains switch inside one step.
 * Every node is written on a 1 ns grid, so that a restart can take the state of any nanosecond.
-.option reltol=1e-3 method=gear klu interp
+.option reltol=1e-3 method=gear interp
 .tran 1n {t_stop - t0} 0 {t_max}
 .include $SAVE
 

@@ -12,7 +12,7 @@
 .include $SOURCES
 
 * RST_N is low and CLK has not started by 15 ns, so the state is the reset state
-.option reltol=1e-3 method=gear klu
+.option reltol=1e-3 method=gear
 .tran 0.1n 15n 0 0.2n
 
 .control

@@ -49,7 +49,7 @@ cout11 sample_req 0 10f
 * Run the whole channel as the channel bench does
 * Edges of 0.1 ns, gear at reltol=1e-3 and a 0.2 ns maximum step keep the standard cells' Newton
 * iterates bounded.
-.option reltol=1e-3 method=gear klu
+.option reltol=1e-3 method=gear
 .tran 1n 3u 0 0.2n
 .save i(vdda) i(vddd)
 

@@ -429,19 +429,24 @@ def measure(waves):
 
 def long_run(folder, name, header, netlist, values):
     """One long run from its nodesets to its end, taken up again from a quiet moment after each
-    stop; returns the stitched waveforms, the cost and the restart times."""
+    stop; returns the stitched waveforms, the cost, the restart times and the stop times.
+    A run that stops where the one before it stopped is run again from the same state with half
+    the maximum step until 200 ns past that stop."""
     values = dict(values)
     restart_at = si_value(values.pop("restart_at")) if "restart_at" in values else None
     template = ROOT / "benches/channel_run.sp"
-    params = deck_params(deck_text(template, header, netlist, values, {"SOURCES": "x", "STATE": "x", "RAW": "x", "SAVE": "x"}))
-    state, t0 = "nodesets.spice", 0.0
+    files = {"SOURCES": "x", "STATE": "x", "RAW": "x", "SAVE": "x"}
+    params = deck_params(deck_text(template, header, netlist, values, files))
+    t_full = params["t_stop"]
+    until = restart_at + RESTART_BEFORE_STOP if restart_at is not None else t_full
+    state, t0, fine = "nodesets.spice", 0.0, False
     pieces, restarts, stops = [], [], []
     cost = {"cpu_s": 0.0, "timepoints": 0.0, "iterations": 0.0}
     for segment in range(MAX_RESTARTS + 1):
         stem = f"channel_{name}" + (f"_r{segment}" if segment else "")
-        run_values = dict(values, t0=f"{t0:.9g}")
-        if restart_at is not None and segment == 0:
-            run_values["t_stop"] = f"{restart_at + 30e-9:.9g}"
+        run_values = dict(values, t0=f"{t0:.9g}", t_stop=f"{until:.9g}")
+        if fine:
+            run_values["t_max"] = f"{params['t_max'] / 2:.6g}"
         (folder / f"{stem}_sources.spice").write_text(source_lines(params, t0))
         text = deck_text(template, header, netlist, run_values,
                          {"SOURCES": f"{stem}_sources.spice", "STATE": state, "RAW": f"{stem}.raw",
@@ -453,36 +458,42 @@ def long_run(folder, name, header, netlist, values):
             cost[key] += number
         stopped = stop_time(log)
         errors = [line.strip() for line in log.splitlines()
-                  if re.search(r"^\s*(Error|ERROR|Fatal)\b|Unable to open", line)]
+                  if re.search(r"^\s*(Error|ERROR|Fatal)\b|Unable to open|out of memory", line)]
         if stopped is None and (process.returncode or errors or "channel_written = 1" not in log):
             raise BenchError(f"{deck.name} failed: {(errors or ['exit code ' + str(process.returncode)])[0]}")
+        if stopped is not None and math.isnan(stopped):
+            raise BenchError(f"{deck.stem} stopped without a time: {(errors or ['no message'])[0]}")
         columns, kinds = read_raw(folder / f"{stem}.raw")
-        planned = restart_at is not None and segment == 0
-        if stopped is None and not planned:
+        (folder / f"{stem}.raw").unlink()
+        if stopped is None and until >= t_full:
             pieces.append((t0, {key: columns[key] for key in ("time", *MEASURED)}))
-            (folder / f"{stem}.raw").unlink()
             print(f"channel: {stem} ran to its end", flush=True)
             return pieces, cost, restarts, stops
         if stopped is not None:
-            if math.isnan(stopped):
-                raise BenchError(f"{deck.stem} stopped without a time")
-            stops.append(t0 + stopped)
-            print(f"channel: {stem} stopped at {(t0 + stopped) * 1e6:.4f} us ('timestep too small')", flush=True)
-            t_stop = t0 + stopped
+            t_limit = t0 + stopped
+            print(f"channel: {stem} stopped at {t_limit * 1e6:.4f} us ('timestep too small')", flush=True)
+            again = bool(stops) and abs(t_limit - stops[-1]) < 5e-9
+            stops.append(t_limit)
+            if again and fine:
+                raise BenchError(f"{deck.stem} stopped at {t_limit * 1e6:.4f} us again with half the maximum step")
+            if again:
+                fine, until = True, min(t_limit + 200e-9, t_full)
+                restarts.append(t0)
+                print(f"channel: {name} runs from {t0 * 1e6:.4f} us again with half the maximum step", flush=True)
+                continue
         else:
-            t_stop = restart_at
-        index = quiet_moment(columns, t0, t_stop, params, max(columns["vddd_pin"]))
+            t_limit = until
+        index = quiet_moment(columns, t0, t_limit, params, max(columns["vddd_pin"]))
         if index is None:
-            raise BenchError(f"{deck.stem} stopped at {t_stop * 1e6:.4f} us with no quiet moment to restart from")
+            raise BenchError(f"{deck.stem} ended at {t_limit * 1e6:.4f} us with no quiet moment to restart from")
         moment = t0 + columns["time"][index]
         restarts.append(moment)
         pieces.append((t0, {key: columns[key][:index] for key in ("time", *MEASURED)}))
         ic = folder / f"channel_{name}_state{segment + 1}.spice"
         ic.write_text(f"* written by scripts/channel_bench.py: every node at {moment:.9g} s of the window, "
                       f"except {' and '.join(FREE_AT_RESTART)}\n" + "\n".join(state_lines(columns, kinds, index)) + "\n")
-        (folder / f"{stem}.raw").unlink()
         print(f"channel: {name} restarts from {moment * 1e6:.4f} us", flush=True)
-        state, t0 = ic.name, moment
+        state, t0, fine, until = ic.name, moment, False, t_full
     raise BenchError(f"channel_{name} stopped {len(stops)} times, more than {MAX_RESTARTS} restarts")
 
 
@@ -567,8 +578,8 @@ def run_channel(args):
         print(f"{name}_timepoints = {cost['timepoints']:.0f}")
         print(f"{name}_iterations = {cost['iterations']:.0f}")
         print(f"{name}_restarts = {len(restarts)}")
-        for stop, moment in zip(stops, restarts):
-            print(f"channel: {name} stopped at {stop * 1e6:.4f} us and went on from {moment * 1e6:.4f} us")
+        print(f"channel: {name} stopped at {', '.join(f'{stop * 1e6:.4f}' for stop in stops) or 'no time'} us"
+              f" and went on from {', '.join(f'{moment * 1e6:.4f}' for moment in restarts) or 'no time'} us")
         try:
             values = measure(stitched(pieces))
             values["count"] = decode_count([values[f"bit{index}"] for index in range(8)], values["bit_overflow"],
