@@ -4,18 +4,9 @@
 
 .param i_in=0.5u i_leak=1n q_known=10f t_known=500n t_fold=800n t_stop=1.75u
 
-* supplies, references and bias
-vdda vdda 0 {vdd}
 .csparam vmid={vdd/2}
-vss vss 0 0
-vref vref_src 0 0.55
-rref vref_src vref 100
-vrc vrc_src 0 0.675
-rrc vrc_src vrc 100
-vpre vpre_src 0 1.05
-rpre vpre_src vpre 100
-ibias vdda ibias 5u
-xbias vdda vss ibias ib_ota ib_cmp ib_tim ib_res bias
+* supplies, references and bias
+.include supplies.spice
 
 * detector: 2 pF, 1 nA leakage, a known charge, then 0.5 uA
 cdet sum 0 2p

@@ -164,9 +164,11 @@ diagnosed with copies of the channel deck. Numbers continue those of the first r
      - blocks every channel row
      - Bench edges of 0.1 ns through their source impedance, gear at reltol 1e-3 and a 0.2 ns
        maximum step in the channel and power benches; operating point from nodesets of a short
-       run of the same corner.
-     - channel bench at every corner; runs that still stop are listed (pending rows
-       ``fold_count`` and ``whole_channel_stops``)
+       run of the same corner. A run that still stops is taken up again from the state of a
+       quiet moment at least 20 ns before the stop (every node as ``.ic``, no uic).
+     - channel bench at every corner, with its restarts printed; ``make channel-restart``
+       compares the clean case with and without a restart; pending row
+       ``whole_channel_stops``
    * - 13
      - phase_gen has no DC state while its trigger is high, so an operating point that finds
        the comparator high fails.

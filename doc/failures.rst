@@ -228,8 +228,28 @@ Whole-channel transient stops with 'timestep too small' (partly open)
    rework, while the clean case ran through at 3.7 (design runs of 2026-12-22). So the
    reworked capture path (reset input, bypass and capture timers of phase_gen, and the
    residue buffer's bypass) doubled the iterations on the package path, and which of its
-   edges does that is not found yet. The restart from a saved state is not built, so the
-   stops stay in ``signoff/pending`` with a 'tool:' reason.
+   edges does that is not found yet. So the stops stay in ``signoff/pending`` with a 'tool:'
+   reason, and the channel bench now takes a stopped run up again from a saved state: every
+   long run writes every circuit node on a 1 ns grid, and after a stop the bench picks the
+   latest nanosecond at least 20 ns before it with the clock low, no source edge within 3 ns,
+   and fold, hold, SAMPLE_ACK and DATA_VALID still for 5 ns either side. The next run starts
+   there with every node as ``.ic`` (no uic) and the sources shifted in time; the two nodes
+   between a package resistor and its inductor stay free, so the operating point shorts the
+   inductor and its current is the one that the resistor's drop sets. A run that stops where
+   the one before it stopped runs again from the same state at half the maximum step until
+   200 ns past the stop. The bench measures the stitched waveforms and prints each run's
+   restarts and stop times. A check run to 700 ns at tt with a restart at 367 ns read the
+   integrator output, RES and the clock at 380 to 699 ns the same to six digits as the run
+   without one (design run of 2026-12-22, with KLU).
+
+KLU lost the operating point at ss_hot
+   KLU factors the channel's matrix in a third of the time of Sparse 1.3, which saves about
+   17 % of a run at tt, since the devices' evaluation takes 83 % of it. With KLU the 15 ns run
+   that writes the nodesets found no operating point at ss_hot (gmin and source stepping
+   failed, every node NaN), where Sparse 1.3 finds one, and KLU cannot add a matrix element for
+   an ``.ic`` on a node that only voltage sources reach (the clean case's VDDD pin), so a
+   restart ended with 'out of memory'. The benches keep Sparse 1.3 (design runs of
+   2026-12-22; the 17 % from a 300 ns run at tt, 74 against 89 CPU-s).
 
 OVERLOAD after six folds on the clean supply (not reproduced)
    An earlier clean-supply run with 1 ns edges, taken to its end through restarts from saved
