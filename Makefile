@@ -62,7 +62,7 @@ logic-cases: logic
 
 # main job: the 2 pC channel run at the typical corner
 channel: all
-	signoff sim signoff/boostfold.toml channel --corner tt --out build/run/channel
+	signoff sim signoff/blocks.toml channel_window --corner tt --out build/run/channel
 
 # sign-off of every configuration, then the open items
 check: all test
@@ -88,7 +88,7 @@ logic-reset: build/logic/fold_logic.v
 	  echo "rtl_unknown_outputs = $$rtl"; echo "gate_unknown_outputs = $$gate"; echo "unknown_outputs = $$((rtl + gate))"
 
 # datasheet plots from a channel bench run folder (RUN names it in the titles)
-PLOT_FOLDER ?= build/run/channel/spec/channel/tt
+PLOT_FOLDER ?= build/run/channel/spec/channel_window/tt
 plots:
 	$(PYTHON) scripts/plot_datasheet.py $(PLOT_FOLDER) --run "$(RUN)" --out doc
 

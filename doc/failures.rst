@@ -241,6 +241,14 @@ Whole-channel transient stops with 'timestep too small' (partly open)
    restarts and stop times. A check run to 700 ns at tt with a restart at 367 ns read the
    integrator output, RES and the clock at 380 to 699 ns the same to six digits as the run
    without one (design run of 2026-12-22, with KLU).
+   With the restart the channel ran to its end capture at all four corners on the package path
+   and on the clean supply (design runs of 2026-12-22 to 23, commit 962d2c5): the tt package
+   path stopped four times (2.590, 3.305, 3.305 and 5.408 us; the repeated stop went through at
+   half the maximum step), ff_cold five times, ss_cold twice and its clean case once, ss_hot
+   and the other clean cases not at all. A planned restart at 3.267 us moved the clean case's
+   reconstructed charge at tt by 0.015 fC, more than the 0.01 fC asked for; its cause is not
+   pinned down, and two runs of the same circuit without a restart already differ by 0.22 fC
+   (below), so the restart stays listed with a 'tool:' reason.
 
 KLU lost the operating point at ss_hot
    KLU factors the channel's matrix in a third of the time of Sparse 1.3, which saves about
@@ -265,7 +273,24 @@ Cost of a whole-channel run
    analog ones. With the 0.2 ns maximum step a 6.6 us run needs about 60,000 timepoints at 3.4
    iterations each, about an hour of CPU at tt on an idle machine, and the ss_hot run took
    6,874 CPU-seconds with eight runs sharing the machine. Eight such runs do not fit CI's time,
-   so the channel bench is cut at 55 minutes in CI and its rows stay listed.
+   so the channel bench is cut at 55 minutes in CI and its rows stay listed. With restarts the
+   package paths took 4,318 to 4,988 CPU-s and the clean runs 3,328 to 3,978 CPU-s, and a
+   corner's bench 4,347 to 5,137 s of wall time with nine to thirteen runs sharing eight cores
+   (design runs of 2026-12-22 to 23). Larger maximum steps do not pay: before the window, with
+   the readout clocking, a 1 ns maximum step took 24 Newton iterations a nanosecond and no
+   limit 18 to 25, against 18 with 0.2 ns, and the 1 ns run stopped at 0.52 us, the unlimited
+   one at 0.27, 0.52 and twice at 1.003 us (tt package path, design runs with KLU, commit
+   8a402e0).
+
+Coupling figure near the numerical spread (open)
+   The package and clean runs differ by 0.27 to 1.23 fC in reconstructed charge (design runs
+   of 2026-12-22 to 23) against the specification's 0.05 fC. Two clean runs of the same
+   circuit at tt without a restart read 2004.94 fC (commit 20837f1, measured by ngspice at its
+   timepoints) and 2005.16 fC (commit 962d2c5, measured on the 1 ns grid); their residues at
+   the base capture agree to the microvolt and at the end capture differ by 1.8 mV, so the
+   spread lies in the long run itself rather than in the measurement. The coupling
+   figure is therefore not a measurement yet; the half-step floor run (``make
+   channel-floor``) is the next step, and tighter tolerances cost more than CI has.
 
 Packet mismatch samples stopped while folding
    Under second-order gear, 1 to 5 of 10 mismatch samples a corner and the ss_cold nominal run

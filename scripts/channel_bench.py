@@ -578,8 +578,8 @@ def run_channel(args):
         print(f"{name}_timepoints = {cost['timepoints']:.0f}")
         print(f"{name}_iterations = {cost['iterations']:.0f}")
         print(f"{name}_restarts = {len(restarts)}")
-        print(f"channel: {name} stopped at {', '.join(f'{stop * 1e6:.4f}' for stop in stops) or 'no time'} us"
-              f" and went on from {', '.join(f'{moment * 1e6:.4f}' for moment in restarts) or 'no time'} us")
+        print(f"channel: {name} stops (us): {', '.join(f'{stop:.4f}' for stop in [s * 1e6 for s in stops]) or 'none'};"
+              f" restarts from (us): {', '.join(f'{moment:.4f}' for moment in [m * 1e6 for m in restarts]) or 'none'}")
         try:
             values = measure(stitched(pieces))
             values["count"] = decode_count([values[f"bit{index}"] for index in range(8)], values["bit_overflow"],

@@ -37,22 +37,30 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 | phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI run of commit 20837f1, 2026-12-22 |
 | static power, idle channel with CLK running | <= 300 uW | 296.4 uW | tt | fresh-clone CI run of commit 20837f1, 2026-12-22 |
 | supply ripple, referred to the input | <= 0.05 fC | 0.160 to 0.417 fC (worst at ss_hot), unmet | all four | fresh-clone CI run of commit 20837f1, 2026-12-22 |
-| 2 pC count and reconstruction, counter coupling | see the specification | not measured in CI (the tt package path stops at 2.790 us) | | see below |
+| 2 pC at 0.5 uA: count against the ideal count, reconstruction | within one fold; 1 % | 80 / 80 and 0.072 % (tt), 73 / 73 and 0.020 % (ss_hot), 73 / 73 and 0.035 % (ss_cold), 89 / 88 and 0.115 % (ff_cold); not measured in CI, where the bench is cut at 55 minutes | all four | design runs of 2026-12-22 to 23, commit 962d2c5, with restarts (below) |
+| 2 pC: change from counter activity through the package path | <= 0.05 fC | 1.229 fC (tt), 0.273 (ss_hot), 0.872 (ss_cold), 1.120 (ff_cold), unmet; numerical floor not measured | all four | design runs of 2026-12-22 to 23, commit 962d2c5 |
 | packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2457 to 0.2519 V where the sample ran; 4 samples fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI run of commit 20837f1, 2026-12-22 |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
-The whole-channel bench (`scripts/channel_bench.py`) runs the channel with the 2 pC window twice, on the package path and on a clean logic supply, and spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain and the residue path's transfer curve. It prints the count beside the ideal count of the corner, the reconstructed charge and its error, and the CPU seconds, timepoints and Newton iterations of each long run. The long runs drive CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, run gear at reltol 1e-3 with a 0.2 ns maximum step, and start from nodesets that `scripts/nodesets.py` writes from a 15 ns run of the same corner. A run that stops is reported with its stop time and gives no figure.
+The whole-channel bench (`scripts/channel_bench.py`) runs the channel with the 2 pC window twice, on the package path and on a clean logic supply, and spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain and the residue path's transfer curve. It prints the count beside the ideal count of the corner, the reconstructed charge and its error, the CPU seconds, timepoints and Newton iterations of each long run, and its stops and restarts. The long runs drive CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, run gear at reltol 1e-3 with a 0.2 ns maximum step, and start from nodesets that `scripts/nodesets.py` writes from a 15 ns run of the same corner.
 
-| run (design runs of 2026-12-22, tt, commit f98a7b0 unless named) | end | count / ideal | reconstructed error | CPU |
-|---|---|---|---|---|
-| 2 pC at 0.5 uA, package path | end capture at 5.95 us | 80 / 80 | 0.021 % (2005.38 against 2004.95 fC) | 4,887 s, 62,281 timepoints, 213,296 iterations |
-| 2 pC at 0.5 uA, clean supply | stopped at 4.206 us (node xchan.xbias.pcas) | | | |
-| 0.55 uA (`make channel-waveforms`) | stopped at 3.973 us (node vddd_l) | | | |
-| 67 pulses of 15 fC every 60 ns (`make channel-waveforms`) | end capture | 40 / 40 | 0.246 % (1012.4 against 1010.0 fC) | 4,011 s |
-| after the capture rework (commit 20837f1): 2 pC at 0.5 uA, package path | stopped at 2.790 us (node vddd_l) | | | |
-| after the capture rework (commit 20837f1): 2 pC at 0.5 uA, clean supply | end capture | 80 / 80 | 0.0006 % (2004.94 against 2004.95 fC), OVERLOAD low, output 0.516 to 0.707 V | 3,250 s, 44,902 timepoints, 166,827 iterations |
+Runs still stop with 'timestep too small' where a Newton iterate of the kit's PSP103 runs away to NaN (see the design failures). The bench takes such a run up again from the state of the latest quiet nanosecond at least 20 ns before the stop (clock low, no source edge, no fold, hold or handshake edge within 5 ns): every node voltage as `.ic` without uic, the sources shifted in time, the two nodes between a package resistor and its inductor left free so that the inductor carries the current that the resistor's drop sets. A run that stops where the one before it stopped goes again from the same state at half the maximum step until 200 ns past the stop. The figures come from the stitched waveforms on a 1 ns grid. A restart at a quiet moment moved the clean case's reconstructed charge at tt by 0.015 fC (the restart case's restarted run against the window bench's clean run, since the restart case's own clean run was stopped to free the machine), more than the 0.01 fC that the check asks for, so the restart stays on the list of open items with a 'tool:' reason.
 
-The same recipe ran the package path through at ss_hot (COUNT 73, the ideal count at the wcs packet, 6,874 CPU-s with eight runs sharing the machine) and stopped at 1.99 us at ff_cold and 2.85 us at ss_cold on the circuit before the fold logic's capture input. With the reworked capture path the tt package path stopped at 2.790 us while the clean supply ran through, and with buffers on the logic's gated clock, fold and capture (since taken out again) the ff_cold package path stopped at 1.002 us and the tt package and clean runs at 2.656 and 2.306 us. Every stop is the same mechanism, a Newton iterate of the kit's PSP103 that runs away to NaN while a chain of CMOS stages switches inside one step (see the design failures). In CI the channel bench is cut at 55 minutes, because one long run takes more than an hour of CPU, so the channel rows stay in `signoff/pending`. The coupling floor (`make channel-floor`) has no figure yet: its run was stopped before its end to free the machine.
+| long run (design runs of 2026-12-22 to 23, commit 962d2c5) | corner | stops / restarts | count / ideal | reconstructed, error | output span | CPU |
+|---|---|---|---|---|---|---|
+| package path | tt | 4 / 5 | 80 / 80 | 2006.39 fC, 0.072 % | 0.524 to 0.707 V | 4,653 s, 66,509 timepoints, 426,910 iterations |
+| clean supply | tt | 0 / 0 | 80 / 80 | 2005.16 fC, 0.010 % | 0.518 to 0.707 V | 3,505 s, 44,901 timepoints, 166,582 iterations |
+| clean supply, one planned restart at 3.267 us (the bench's restart case, which `make channel-restart` runs) | tt | 0 / 1 | 80 / 80 | 2005.17 fC, 0.011 % | 0.518 to 0.707 V | 3,572 s |
+| package path | ss_hot | 0 / 0 | 73 / 73 | 2005.34 fC, 0.020 % | 0.516 to 0.715 V | 4,318 s |
+| clean supply | ss_hot | 0 / 0 | 73 / 73 | 2005.62 fC, 0.033 % | 0.519 to 0.715 V | 3,328 s |
+| package path | ss_cold | 2 / 2 | 73 / 73 | 2005.65 fC, 0.035 % | 0.523 to 0.713 V | 4,510 s |
+| clean supply | ss_cold | 1 / 1 | 73 / 73 | 2006.52 fC, 0.078 % | 0.531 to 0.713 V | 3,470 s |
+| package path | ff_cold | 5 / 5 | 89 / 88 | 2007.26 fC, 0.115 % | 0.427 to 0.703 V | 4,988 s |
+| clean supply | ff_cold | 0 / 0 | 89 / 88 | 2008.38 fC, 0.171 % | 0.438 to 0.703 V | 3,978 s |
+
+The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low in all of them. Each corner's two long runs ran side by side with nine to thirteen runs sharing the machine's eight cores, and a corner's bench took 4,347 to 5,137 s of wall time. CI cuts the channel bench at 55 minutes, so the channel rows stay in `signoff/pending` with these figures: by the wall times above, the channel bench alone would need 75 to 90 minutes in CI, and CI would run past its 100 minutes. The coupling figures, 0.27 to 1.23 fC, are differences of runs whose time steps differ, and the clean case at tt read 2004.94 fC in an earlier run of the same circuit without a restart (ngspice's measurements at its own timepoints, commit 20837f1) against 2005.16 fC here, so they may be mostly numerical; the floor (`make channel-floor`) has no figure yet.
+
+Before the restart was built, the same recipe ran the tt package path through on the circuit before the capture rework (commit f98a7b0: COUNT 80 / 80, 0.021 %, 4,887 CPU-s), and 67 pulses of 15 fC every 60 ns ran through there (`make channel-waveforms`: COUNT 40 / 40, 0.246 %), while 0.55 uA stopped at 3.973 us. Neither input was run again on the current circuit.
 
 The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`; all are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
@@ -68,12 +76,13 @@ The tests build everything from source, run the project's own tests, sign off bo
 
     make check
 
-Three longer runs are make targets outside CI. Each takes one to three CPU hours at tt:
+Four longer runs are make targets outside CI. Each takes one to three CPU hours at tt:
 
 | target | what it runs |
 |---|---|
 | `make channel-waveforms` | the whole channel at 0.55 uA, and with 67 pulses of 15 fC every 60 ns |
 | `make channel-floor` | the clean case again at half the maximum step; prints `floor_fc`, the numerical floor of the coupling figure |
+| `make channel-restart` | the clean case with and without one restart at a quiet moment before 3.3 us; prints `restart_shift_fc` |
 | `make psp-diagnostic` | builds the kit's PSP103 with a report of every evaluation whose terminals leave the rails, for diagnosing a stopped run (never for sign-off) |
 
 `make` alone netlists every schematic (one xschem at a time) and synthesises the fold logic into `build/`.
