@@ -201,8 +201,8 @@ diagnosed with copies of the channel deck. Numbers continue those of the first r
      - The coupling figure is a difference of two runs, near what reltol 1e-3 lets through.
      - ``counter_coupling`` could pass or fail on numerical noise
      - ``make channel-floor`` runs the clean case again at half the maximum step and prints
-       ``floor_fc``.
-     - pending rows ``counter_coupling`` and ``channel_waveforms``
+       ``floor_fc``: 0.732 fC at tt, above the coupling limit.
+     - pending row ``counter_coupling``, with the coupling figures and the floor
    * - 18
      - A whole-channel run costs about an hour of CPU; CI would not fit on small machines.
      - CI time

@@ -288,9 +288,11 @@ Coupling figure near the numerical spread (open)
    circuit at tt without a restart read 2004.94 fC (commit 20837f1, measured by ngspice at its
    timepoints) and 2005.16 fC (commit 962d2c5, measured on the 1 ns grid); their residues at
    the base capture agree to the microvolt and at the end capture differ by 1.8 mV, so the
-   spread lies in the long run itself rather than in the measurement. The coupling
-   figure is therefore not a measurement yet; the half-step floor run (``make
-   channel-floor``) is the next step, and tighter tolerances cost more than CI has.
+   spread lies in the long run itself rather than in the measurement. The clean case at tt at
+   half the maximum step read 2005.89 fC, a floor of 0.732 fC (the bench's floor case, design
+   run of 2026-12-23, commit 7cd0afc). The coupling figures are of the same size, so none is a
+   measurement yet. A floor under 0.01 fC needs tighter tolerances than any run here could
+   afford: half the step already cost 5,277 CPU-s and moved the charge by 0.73 fC.
 
 Packet mismatch samples stopped while folding
    Under second-order gear, 1 to 5 of 10 mismatch samples a corner and the ss_cold nominal run

@@ -31,15 +31,15 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 
 | row of the specification | limit | figure | corner | run |
 |---|---|---|---|---|
-| packet over Cf | 0.2425 to 0.2575 V | 0.2491 to 0.2501 V | all four | fresh-clone CI run of commit 20837f1, 2026-12-22 |
-| ENC, estimate from .noise plus leakage shot noise | <= 600 e | 543.1 e (tt), 552.5 e (ss_hot) | tt, ss_hot | fresh-clone CI run of commit 20837f1, 2026-12-22 |
-| phase margin, reset closed | >= 60 deg | 65.3 deg worst | ss_cold | fresh-clone CI run of commit 20837f1, 2026-12-22 |
-| phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI run of commit 20837f1, 2026-12-22 |
-| static power, idle channel with CLK running | <= 300 uW | 296.4 uW | tt | fresh-clone CI run of commit 20837f1, 2026-12-22 |
-| supply ripple, referred to the input | <= 0.05 fC | 0.160 to 0.417 fC (worst at ss_hot), unmet | all four | fresh-clone CI run of commit 20837f1, 2026-12-22 |
+| packet over Cf | 0.2425 to 0.2575 V | 0.2491 to 0.2501 V | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| ENC, estimate from .noise plus leakage shot noise | <= 600 e | 543.1 e (tt), 552.5 e (ss_hot) | tt, ss_hot | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| phase margin, reset closed | >= 60 deg | 65.3 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| static power, idle channel with CLK running | <= 300 uW | 296.4 uW | tt | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| supply ripple, referred to the input | <= 0.05 fC | 0.160 to 0.417 fC (worst at ss_hot), unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | 2 pC at 0.5 uA: count against the ideal count, reconstruction | within one fold; 1 % | 80 / 80 and 0.072 % (tt), 73 / 73 and 0.020 % (ss_hot), 73 / 73 and 0.035 % (ss_cold), 89 / 88 and 0.115 % (ff_cold); not measured in CI, where the bench is cut at 55 minutes | all four | design runs of 2026-12-22 to 23, commit 962d2c5, with restarts (below) |
-| 2 pC: change from counter activity through the package path | <= 0.05 fC | 1.229 fC (tt), 0.273 (ss_hot), 0.872 (ss_cold), 1.120 (ff_cold), unmet; numerical floor not measured | all four | design runs of 2026-12-22 to 23, commit 962d2c5 |
-| packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2457 to 0.2519 V where the sample ran; 4 samples fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI run of commit 20837f1, 2026-12-22 |
+| 2 pC: change from counter activity through the package path | <= 0.05 fC | 1.229 fC (tt), 0.273 (ss_hot), 0.872 (ss_cold), 1.120 (ff_cold), unmet, and of the same size as the numerical floor of 0.732 fC (tt), so no measurement yet | all four | design runs of 2026-12-22 to 23, commits 962d2c5 (coupling) and 7cd0afc (floor) |
+| packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2457 to 0.2519 V where the sample ran; 4 samples fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
 The whole-channel bench (`scripts/channel_bench.py`) runs the channel with the 2 pC window twice, on the package path and on a clean logic supply, and spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain and the residue path's transfer curve. It prints the count beside the ideal count of the corner, the reconstructed charge and its error, the CPU seconds, timepoints and Newton iterations of each long run, and its stops and restarts. The long runs drive CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, run gear at reltol 1e-3 with a 0.2 ns maximum step, and start from nodesets that `scripts/nodesets.py` writes from a 15 ns run of the same corner.
@@ -58,9 +58,9 @@ Runs still stop with 'timestep too small' where a Newton iterate of the kit's PS
 | package path | ff_cold | 5 / 5 | 89 / 88 | 2007.26 fC, 0.115 % | 0.427 to 0.703 V | 4,988 s |
 | clean supply | ff_cold | 0 / 0 | 89 / 88 | 2008.38 fC, 0.171 % | 0.438 to 0.703 V | 3,978 s |
 
-The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low in all of them. Each corner's two long runs ran side by side with nine to thirteen runs sharing the machine's eight cores, and a corner's bench took 4,347 to 5,137 s of wall time. CI cuts the channel bench at 55 minutes, so the channel rows stay in `signoff/pending` with these figures: by the wall times above, the channel bench alone would need 75 to 90 minutes in CI, and CI would run past its 100 minutes. The coupling figures, 0.27 to 1.23 fC, are differences of runs whose time steps differ, and the clean case at tt read 2004.94 fC in an earlier run of the same circuit without a restart (ngspice's measurements at its own timepoints, commit 20837f1) against 2005.16 fC here, so they may be mostly numerical; the floor (`make channel-floor`) has no figure yet.
+The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low in all of them. Each corner's two long runs ran side by side with nine to thirteen runs sharing the machine's eight cores, and a corner's bench took 4,347 to 5,137 s of wall time. CI cuts the channel bench at 55 minutes, so the channel rows stay in `signoff/pending` with these figures: by the wall times above, the channel bench alone would need 75 to 90 minutes in CI, and CI would run past its 100 minutes. The coupling figures, 0.27 to 1.23 fC, are differences of runs whose time steps differ, and the clean case at tt read 2004.94 fC in an earlier run of the same circuit without a restart (ngspice's measurements at its own timepoints, commit 20837f1) against 2005.16 fC here, and the clean case at tt at half the maximum step read 2005.89 fC, a numerical floor of 0.732 fC (the bench's floor case, with the window case's clean run in place of its own, 5,277 CPU-s; design run of 2026-12-23, commit 7cd0afc). The coupling figures are of the same size as that floor, so none is a measurement yet, and tolerances that would put the floor under 0.01 fC cost more CPU than a run has.
 
-Before the restart was built, the same recipe ran the tt package path through on the circuit before the capture rework (commit f98a7b0: COUNT 80 / 80, 0.021 %, 4,887 CPU-s), and 67 pulses of 15 fC every 60 ns ran through there (`make channel-waveforms`: COUNT 40 / 40, 0.246 %), while 0.55 uA stopped at 3.973 us. Neither input was run again on the current circuit.
+Two other inputs ran at tt with restarts (the bench's pulses and current cases, as `make channel-waveforms` runs them; design runs of 2026-12-23, commit 7cd0afc): 67 pulses of 15 fC every 60 ns ran to the end capture with no stop, COUNT 40 / 40, 1012.62 against 1009.95 fC (0.264 %), output 0.418 to 0.783 V, 3,926 CPU-s; 2 pC at 0.55 uA went through 3 stops, COUNT 80 / 80, 2005.16 against 2004.95 fC (0.010 %), 5,206 CPU-s.
 
 The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`; all are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
@@ -72,7 +72,7 @@ The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner an
 
     make channel
 
-The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. Each configuration prints its wall time; in the fresh-clone CI run of commit 20837f1 the specification's configuration took 4,704 s and the block configuration 364 s, 5,070 s in all with installation:
+The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. Each configuration prints its wall time; in the fresh-clone CI run of commit 7cd0afc, with three design runs sharing the machine, the specification's configuration took 4,866 s and the block configuration 403 s, 5,271 s in all with installation:
 
     make check
 
