@@ -201,7 +201,7 @@ RESTART_BEFORE_STOP = 20e-9
 FREE_AT_RESTART = ("vddd_l", "vss_l")
 # Vectors that the measurement reads
 MEASURED = ("res", "sample_ack", "data_valid", *[f"c{index}" for index in range(8)], "overflow", "overload",
-            "xchan.hold", "xchan.out", "xchan.fold", "clk", "vddd_pin")
+            "xchan.hold", "xchan.out", "xchan.fold", "vddd_pin")
 
 
 def injected_charge(case, t_end):
@@ -259,14 +259,24 @@ def next_edge(first, period, t0):
     return first + period * math.ceil((t0 - first) / period - 1e-6) - t0
 
 
-def source_corners(p):
-    """Corner times of the time-dependent sources, in the window's time."""
+def pwl_sources(p):
+    """The piecewise-linear sources as (time, value) corners in the window's time: RST_N rises
+    at 100 ns, INTEGRATE at 150 ns and falls at t_integrate_off, and without pulses the input
+    carries q_in at i_in from t_in with 1 ns edges."""
     t_edge = p["t_edge"]
-    corners = [100e-9, 100e-9 + t_edge, 150e-9, 150e-9 + t_edge, p["t_integrate_off"], p["t_integrate_off"] + t_edge]
+    sources = {"vrst rst_src 0": [(0, 0), (100e-9, 0), (100e-9 + t_edge, "{vddd}")],
+               "vint int_src 0": [(0, 0), (150e-9, 0), (150e-9 + t_edge, "{vddd}"),
+                                  (p["t_integrate_off"], "{vddd}"), (p["t_integrate_off"] + t_edge, 0)]}
     if not p["pulses"]:
         t_flow = p["q_in"] / p["i_in"]
-        corners += [p["t_in"], p["t_in"] + 1e-9, p["t_in"] + t_flow, p["t_in"] + t_flow + 1e-9]
-    return corners
+        sources["iin in 0"] = [(0, 0), (p["t_in"], 0), (p["t_in"] + 1e-9, "{i_in}"), (p["t_in"] + t_flow, "{i_in}"),
+                               (p["t_in"] + t_flow + 1e-9, 0)]
+    return sources
+
+
+def source_corners(p):
+    """Corner times of the time-dependent sources, in the window's time."""
+    return [time for corners in pwl_sources(p).values() for time, _ in corners[1:]]
 
 
 def source_lines(p, t0):
@@ -279,14 +289,10 @@ def source_lines(p, t0):
              "* clock: rises at 20 ns and every 50 ns after, high for 25 ns",
              f"vclk clk_src 0 pulse(0 {{vddd}} {next_edge(20e-9, 50e-9, t0):.6g} {{t_edge}} {{t_edge}} "
              f"{{25n-t_edge}} 50n)",
-             "* RST_N rises at 100 ns, INTEGRATE at 150 ns and falls at t_integrate_off",
-             f"vrst rst_src 0 {pwl_from([(0, 0), (100e-9, 0), (100e-9 + t_edge, '{vddd}')], t0)}",
-             f"vint int_src 0 {pwl_from([(0, 0), (150e-9, 0), (150e-9 + t_edge, '{vddd}'), (p['t_integrate_off'], '{vddd}'), (p['t_integrate_off'] + t_edge, 0)], t0)}"]
-    if not p["pulses"]:
-        t_flow = p["q_in"] / p["i_in"]
-        lines += ["* q_in at i_in from t_in, with 1 ns edges",
-                  f"iin in 0 {pwl_from([(0, 0), (p['t_in'], 0), (p['t_in'] + 1e-9, '{i_in}'), (p['t_in'] + t_flow, '{i_in}'), (p['t_in'] + t_flow + 1e-9, 0)], t0)}"]
-    else:
+             "* RST_N rises at 100 ns, INTEGRATE at 150 ns and falls at t_integrate_off; without pulses,",
+             "* q_in at i_in from t_in, with 1 ns edges"]
+    lines += [f"{element} {pwl_from(corners, t0)}" for element, corners in pwl_sources(p).items()]
+    if p["pulses"]:
         # Pulses of q_pulse every t_pulse, as particles leave them, stop after n_pulse: the
         # second train cancels the first.
         t_stop_train = p["t_in"] + p["n_pulse"] * p["t_pulse"]
@@ -302,6 +308,20 @@ def source_lines(p, t0):
 
 # raw files and the state of a restart
 
+def raw_variables(lines):
+    """Points and (name, kind) variables of an ngspice raw file's header lines."""
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError("cannot read the raw file's header") from None
+    variables = [line.split()[1:3] for line in lines[first:first + count]]
+    if len(variables) != count or any(len(words) != 2 for words in variables):
+        raise BenchError("the raw file's variable list does not match its count")
+    return points, variables
+
+
 def read_raw(path):
     """Names, kinds and columns of an ngspice binary raw file of a transient."""
     data = Path(path).read_bytes()
@@ -309,17 +329,10 @@ def read_raw(path):
     if marker < 0:
         raise BenchError(f"{path} is not an ngspice binary raw file")
     header = data[:marker].decode(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
-        first = header.index("Variables:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"{path}: cannot read the raw header") from None
+    points, variables = raw_variables(header)
+    count = len(variables)
     if not any(line.startswith("Flags:") and "real" in line for line in header):
         raise BenchError(f"{path}: not a real-valued plot")
-    variables = [line.split()[1:3] for line in header[first:first + count]]
-    if len(variables) != count or any(len(words) != 2 for words in variables):
-        raise BenchError(f"{path}: the variable list does not match its count")
     values = array("d")
     values.frombytes(data[marker + len(b"Binary:\n"):marker + len(b"Binary:\n") + 8 * count * points])
     if len(values) != count * points or points < 2:
@@ -427,6 +440,12 @@ def measure(waves):
 
 # long runs with restarts
 
+def window_params(header, netlist, values=None):
+    """Plain-number parameters of the long-run deck with its overrides."""
+    files = {"SOURCES": "x", "STATE": "x", "RAW": "x", "SAVE": "x"}
+    return deck_params(deck_text(ROOT / "benches/channel_run.sp", header, netlist, values, files))
+
+
 def long_run(folder, name, header, netlist, values):
     """One long run from its nodesets to its end, taken up again from a quiet moment after each
     stop; returns the stitched waveforms, the cost, the restart times and the stop times.
@@ -435,8 +454,7 @@ def long_run(folder, name, header, netlist, values):
     values = dict(values)
     restart_at = si_value(values.pop("restart_at")) if "restart_at" in values else None
     template = ROOT / "benches/channel_run.sp"
-    files = {"SOURCES": "x", "STATE": "x", "RAW": "x", "SAVE": "x"}
-    params = deck_params(deck_text(template, header, netlist, values, files))
+    params = window_params(header, netlist, values)
     t_full = params["t_stop"]
     until = restart_at + RESTART_BEFORE_STOP if restart_at is not None else t_full
     state, t0, fine = "nodesets.spice", 0.0, False
@@ -509,8 +527,7 @@ def stitched(pieces):
 
 def write_nodesets(folder, header, netlist):
     """Operating-point guesses from a short run of the same corner."""
-    params = deck_params(deck_text(ROOT / "benches/channel_run.sp", header, netlist, None,
-                                   {"SOURCES": "x", "STATE": "x", "RAW": "x", "SAVE": "x"}))
+    params = window_params(header, netlist)
     (folder / "channel_start_sources.spice").write_text(source_lines(params, 0.0))
     text = finish(*start(folder, "channel_start", deck_text(ROOT / "benches/channel_start.sp", header, netlist, None,
                                                             {"SOURCES": "channel_start_sources.spice"})))
@@ -529,17 +546,8 @@ def write_nodesets(folder, header, netlist):
 
 def saved_nodes(text):
     """Circuit nodes of an ngspice ASCII raw file: voltages, without the devices' inner nodes."""
-    lines = text.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-    except (StopIteration, ValueError):
-        raise BenchError("the short run's raw file has no variable list") from None
-    nodes = []
-    for line in lines[first:first + count]:
-        words = line.split()
-        if len(words) >= 3 and words[2] == "voltage" and "#" not in words[1]:
-            nodes.append(node_name(words[1].lower()))
+    _, variables = raw_variables(text.splitlines())
+    nodes = [node_name(name.lower()) for name, kind in variables if kind == "voltage" and "#" not in name]
     if len(nodes) < 100:
         raise BenchError(f"the short run's raw file names only {len(nodes)} nodes")
     return nodes

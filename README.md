@@ -58,7 +58,7 @@ Runs still stop with 'timestep too small' where a Newton iterate of the kit's PS
 | package path | ff_cold | 5 / 5 | 89 / 88 | 2007.26 fC, 0.115 % | 0.427 to 0.703 V | 4,988 s |
 | clean supply | ff_cold | 0 / 0 | 89 / 88 | 2008.38 fC, 0.171 % | 0.438 to 0.703 V | 3,978 s |
 
-The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low in all of them. Each corner's two long runs ran side by side with nine to thirteen runs sharing the machine's eight cores, and a corner's bench took 4,347 to 5,137 s of wall time. CI cuts the channel bench at 55 minutes, so the channel rows stay in `signoff/pending` with these figures: by the wall times above, the channel bench alone would need 75 to 90 minutes in CI, and CI would run past its 100 minutes. The coupling figures, 0.27 to 1.23 fC, are differences of runs whose time steps differ, and the clean case at tt read 2004.94 fC in an earlier run of the same circuit without a restart (ngspice's measurements at its own timepoints, commit 20837f1) against 2005.16 fC here, and the clean case at tt at half the maximum step read 2005.89 fC, a numerical floor of 0.732 fC (the bench's floor case, with the window case's clean run in place of its own, 5,277 CPU-s; design run of 2026-12-23, commit 7cd0afc). The coupling figures are of the same size as that floor, so none is a measurement yet, and tolerances that would put the floor under 0.01 fC cost more CPU than a run has.
+The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low in all of them. The figures of a run with restarts rest on the restart, which moved the charge by 0.015 fC at a quiet moment: small beside the rows' one fold and 1 % (20 fC), but more than the 0.01 fC that the check asks for. The runs with no stop (tt, ss_hot and ff_cold clean, ss_hot package) need no restart at all. Each corner's two long runs ran side by side with nine to thirteen runs sharing the machine's eight cores, and a corner's bench took 4,347 to 5,137 s of wall time. CI cuts the channel bench at 55 minutes, so the channel rows stay in `signoff/pending` with these figures: by the wall times above, the channel bench alone would need 75 to 90 minutes in CI, and CI would run past its 100 minutes. The coupling figures, 0.27 to 1.23 fC, are differences of runs whose time steps differ, and the clean case at tt read 2004.94 fC in an earlier run of the same circuit without a restart (ngspice's measurements at its own timepoints, commit 20837f1) against 2005.16 fC here, and the clean case at tt at half the maximum step read 2005.89 fC, a numerical floor of 0.732 fC (the bench's floor case, with the window case's clean run in place of its own, 5,277 CPU-s; design run of 2026-12-23, commit 7cd0afc). The coupling figures are of the same size as that floor, so none is a measurement yet, and tolerances that would put the floor under 0.01 fC cost more CPU than a run has.
 
 Two other inputs ran at tt with restarts (the bench's pulses and current cases, as `make channel-waveforms` runs them; design runs of 2026-12-23, commit 7cd0afc): 67 pulses of 15 fC every 60 ns ran to the end capture with no stop, COUNT 40 / 40, 1012.62 against 1009.95 fC (0.264 %), output 0.418 to 0.783 V, 3,926 CPU-s; 2 pC at 0.55 uA went through 3 stops, COUNT 80 / 80, 2005.16 against 2004.95 fC (0.010 %), 5,206 CPU-s.
 
