@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test channel channel-flowing channel-waveforms channel-floor channel-restart psp-diagnostic check logic-reset logic-cases plots clean
+.PHONY: all netlists logic test channel channel-clean channel-flowing channel-waveforms channel-range channel-floor channel-restart psp-diagnostic check logic-reset logic-cases plots clean
 .NOTPARALLEL:
 
 all: netlists logic
@@ -64,6 +64,10 @@ logic-cases: logic
 channel: all
 	signoff sim signoff/blocks.toml channel_window --corner tt --out build/run/channel
 
+# the same window on a clean logic supply (recorded, not in CI)
+channel-clean: all
+	signoff sim signoff/blocks.toml channel_clean --corner tt --out build/run/channel_clean
+
 # sign-off of every configuration, then the open items
 check: all test
 	@for config in signoff/boostfold.toml signoff/blocks.toml; do \
@@ -96,14 +100,15 @@ plots:
 channel-flowing: all
 	signoff sim signoff/blocks.toml channel_flowing --corner tt --out build/run/channel_flowing
 
-# whole channel at tt with 0.55 uA and with a train of 15 fC pulses (recorded, not in CI)
+# whole channel at tt with 0.55 uA, a train of 15 fC pulses and 2 pC at 1.2 uA (recorded, not in CI)
 channel-waveforms: all
 	signoff sim signoff/blocks.toml channel_current --corner tt --out build/run/channel_current
 	signoff sim signoff/blocks.toml channel_pulses --corner tt --out build/run/channel_pulses
+	signoff sim signoff/blocks.toml channel_fast --corner tt --out build/run/channel_fast
 
-# numerical floor of the coupling figure: the clean case again at half the maximum step (not in CI)
-channel-floor: all
-	signoff sim signoff/blocks.toml channel_floor --corner tt --out build/run/channel_floor
+# whole channel at tt with 6.5 pC at 0.5 uA, past the counter's wrap (recorded, not in CI)
+channel-range: all
+	signoff sim signoff/blocks.toml channel_range --corner tt --out build/run/channel_range
 
 # the restart from a saved state against a run without one: the clean case at tt (not in CI)
 channel-restart: all

@@ -184,11 +184,13 @@ def finish(process, deck):
 # long runs of each case: name, parameter overrides; "restart_at" asks for one restart at a
 # quiet moment before that time (the check that a restart leaves the result as it was)
 CASES = {
-    "window": {"package": {"package": 1}, "clean": {"package": 0}},
+    "window": {"package": {"package": 1}},
+    "clean": {"clean": {"package": 0}},
     "flowing": {"package": {"package": 1, "t_stop": "6.9u", "q_in": "4p"}},
     "current": {"package": {"package": 1, "i_in": "0.55u"}},
     "pulses": {"package": {"package": 1, "pulses": 1, "n_pulse": 67, "q_pulse": "15f"}},
-    "floor": {"clean": {"package": 0}, "clean_half_step": {"package": 0, "t_max": "0.1n"}},
+    "fast": {"package": {"package": 1, "i_in": "1.2u", "t_integrate_off": "3.467u", "t_stop": "4.267u"}},
+    "range": {"package": {"package": 1, "q_in": "6.5p", "t_integrate_off": "14.8u", "t_stop": "15.6u"}},
     "restart": {"clean": {"package": 0}, "clean_restarted": {"package": 0, "restart_at": "3.3u"}},
 }
 
@@ -199,6 +201,10 @@ RESTART_BEFORE_STOP = 20e-9
 # Nodes between a package resistor and its inductor are left free at a restart: the operating
 # point then shorts the inductor, so its current is the one that the resistor's drop sets.
 FREE_AT_RESTART = ("vddd_l", "vss_l")
+# A restart needs no edge of these signals within EDGE_MARGIN of its moment.
+EDGE_MARGIN = 2e-9
+EDGE_NODES = ("xchan.fold", "xchan.phi1", "xchan.phi2", "xchan.cmp", "xchan.hold", "xchan.capture", "xchan.bypass",
+              "xchan.int_rst", "sample_req", "sample_ack", "data_valid")
 # Vectors that the measurement reads
 MEASURED = ("res", "sample_ack", "data_valid", *[f"c{index}" for index in range(8)], "overflow", "overload",
             "xchan.hold", "xchan.out", "xchan.fold", "vddd_pin")
@@ -210,8 +216,8 @@ def injected_charge(case, t_end):
         return 0.5e-6 * (t_end - 1.6e-6 - 0.5e-9)
     if case == "pulses":
         values = CASES["pulses"]["package"]
-        return values["n_pulse"] * float(values["q_pulse"].rstrip("f")) * 1e-15
-    return 2e-12
+        return values["n_pulse"] * si_value(values["q_pulse"])
+    return si_value(next(iter(CASES[case].values())).get("q_in", "2p"))
 
 
 # parameters and time-dependent sources
@@ -279,16 +285,25 @@ def source_corners(p):
     return [time for corners in pwl_sources(p).values() for time, _ in corners[1:]]
 
 
+def clock_line(p, t0):
+    """The bench clock from t0 on: it rises at 20 ns and every 50 ns after, high for 25 ns.
+    A run may start with the clock high or low, never inside an edge."""
+    t_edge = p["t_edge"]
+    if t0 <= 20e-9:
+        return f"vclk clk_src 0 pulse(0 {{vddd}} {20e-9 - t0:.6g} {{t_edge}} {{t_edge}} {{25n-t_edge}} 50n)"
+    phase = (t0 - 20e-9) % 50e-9
+    if t_edge < phase < 25e-9:
+        return f"vclk clk_src 0 pulse({{vddd}} 0 {25e-9 - phase:.6g} {{t_edge}} {{t_edge}} {{25n-t_edge}} 50n)"
+    if 25e-9 + t_edge < phase < 50e-9 - 1e-12:
+        return f"vclk clk_src 0 pulse(0 {{vddd}} {next_edge(20e-9, 50e-9, t0):.6g} {{t_edge}} {{t_edge}} {{25n-t_edge}} 50n)"
+    raise BenchError(f"a restart at {t0 * 1e9:.1f} ns falls inside an edge of the clock")
+
+
 def source_lines(p, t0):
     """The clock, RST_N, INTEGRATE and the input current from t0 of the window on."""
-    t_edge = p["t_edge"]
-    phase = (t0 - 20e-9) % 50e-9
-    if t0 > 20e-9 and not 25e-9 + t_edge < phase < 50e-9 - 1e-12:
-        raise BenchError(f"a restart at {t0 * 1e9:.1f} ns falls where the clock is not low")
     lines = [f"* written by scripts/channel_bench.py for a run that starts at {t0:.9g} s of the window",
              "* clock: rises at 20 ns and every 50 ns after, high for 25 ns",
-             f"vclk clk_src 0 pulse(0 {{vddd}} {next_edge(20e-9, 50e-9, t0):.6g} {{t_edge}} {{t_edge}} "
-             f"{{25n-t_edge}} 50n)",
+             clock_line(p, t0),
              "* RST_N rises at 100 ns, INTEGRATE at 150 ns and falls at t_integrate_off; without pulses,",
              "* q_in at i_in from t_in, with 1 ns edges"]
     lines += [f"{element} {pwl_from(corners, t0)}" for element, corners in pwl_sources(p).items()]
@@ -366,35 +381,43 @@ def state_lines(columns, kinds, index):
 
 
 def quiet_moment(columns, t0, t_stop, p, logic_high):
-    """Latest nanosecond at least RESTART_BEFORE_STOP before t_stop, after t0, with the clock low,
-    no source edge near, and no fold, hold or sample request changing within 5 ns."""
+    """Latest nanosecond at least RESTART_BEFORE_STOP before t_stop, after t0, with no edge of the
+    clock, of a source, or of a fold, hold or handshake signal within EDGE_MARGIN; the clock and
+    fold may be high or low."""
     time = columns["time"]
     step = 1e-9
-    corners = source_corners(p)
+    margin = round(EDGE_MARGIN / step)
+    corners = source_corners(p) + clock_edges(p, t0, t0 + time[-1])
+    watched = [columns[name] for name in EDGE_NODES]
+    mid = logic_high / 2
     for index in range(len(time) - 1, -1, -1):
         moment = t0 + time[index]
         if moment > t_stop - RESTART_BEFORE_STOP or moment > t0 + time[-1] - 5e-9:
             continue
         if moment <= t0 + 10e-9 or moment < 200e-9:
             return None
-        phase = (moment - 20e-9) % 50e-9
-        if not 25e-9 + p["t_edge"] + 2e-9 <= phase <= 48e-9:
+        if abs(time[index] - round(time[index] / step) * step) > 1e-13:
             continue
-        if any(abs(moment - corner) < 3e-9 for corner in corners):
+        if any(abs(moment - corner) < EDGE_MARGIN + p["t_edge"] for corner in corners):
             continue
         if p["pulses"] and any(moment > start and (moment - start) % p["t_pulse"] < 3e-9
                                for start in (p["t_in"], p["t_in"] + p["n_pulse"] * p["t_pulse"])):
             continue
-        near = range(max(index - 5, 0), min(index + 6, len(time)))
-        if any(columns["xchan.fold"][k] > 0.1 * logic_high for k in near):
-            continue
-        if any((columns[name][k] > logic_high / 2) != (columns[name][index] > logic_high / 2)
-               for name in ("xchan.hold", "sample_ack", "data_valid") for k in near):
-            continue
-        if abs(time[index] - round(time[index] / step) * step) > 1e-13:
+        near = range(max(index - margin, 0), min(index + margin + 1, len(time)))
+        if any((wave[k] > mid) != (wave[index] > mid) for wave in watched for k in near):
             continue
         return index
     return None
+
+
+def clock_edges(p, t_from, t_to):
+    """Start times of the bench clock's edges between two times of the window."""
+    edges, first = [], 20e-9
+    k = max(math.floor((t_from - first) / 25e-9) - 1, 0)
+    while first + 25e-9 * k <= t_to + 25e-9:
+        edges.append(first + 25e-9 * k)
+        k += 1
+    return edges
 
 
 # measurement of the stitched waveforms
@@ -606,15 +629,17 @@ def run_channel(args):
         window = values["t_end"] - values["t_base"]
         q_true = injected_charge(args.case, values["t_end"]) + 1e-9 * window
         ideal = ideal_count(q_true, qpkt, cf_eff, 0.675, values["v_base"])
-        prefix = "" if name == "package" and args.case == "window" else f"{name}_"
-        if args.case == "flowing":
-            prefix = "flowing_"
+        if name == "package":
+            prefix = "" if args.case == "window" else f"{args.case}_"
+        else:
+            prefix = f"{name}_"
         print(f"{prefix}count = {values['count']}")
         print(f"{prefix}ideal_count = {ideal}")
         print(f"{prefix}count_error = {abs(values['count'] - ideal)}")
         print(f"{prefix}overload = {int(values['bit_overload'] > values['logic_high'] / 2)}")
         print(f"{prefix}out_min_v = {values['out_min']:.4f}")
         print(f"{prefix}out_max_v = {values['out_max']:.4f}")
+        print(f"{prefix}overflow = {int(values['bit_overflow'] > values['logic_high'] / 2)}")
         print(f"{prefix}res_base_v = {values['res_base']:.6f}")
         print(f"{prefix}res_end_v = {values['res_end']:.6f}")
         print(f"{prefix}v_base = {values['v_base']:.6f}")
@@ -623,10 +648,6 @@ def run_channel(args):
         print(f"{prefix}q_rec_fc = {values['q_rec'] * 1e15:.4f}")
         print(f"{prefix}recon_error_pct = {abs(values['q_rec'] - q_true) / q_true * 100:.5f}")
         print(f"{prefix}recon_error_signed_pct = {(values['q_rec'] - q_true) / q_true * 100:.5f}")
-    if "package" in results and "clean" in results:
-        print(f"coupling_fc = {abs(results['package']['q_rec'] - results['clean']['q_rec']) * 1e15:.5f}")
-    if "clean" in results and "clean_half_step" in results:
-        print(f"floor_fc = {abs(results['clean']['q_rec'] - results['clean_half_step']['q_rec']) * 1e15:.5f}")
     if "clean" in results and "clean_restarted" in results:
         print(f"restart_shift_fc = {abs(results['clean']['q_rec'] - results['clean_restarted']['q_rec']) * 1e15:.5f}")
     print(f"channel_wall_s = {time.time() - began:.1f}")

@@ -204,9 +204,14 @@ class Sources(unittest.TestCase):
         self.assertIn("vrst rst_src 0 {vddd}", text)
         self.assertIn("pulse(0 {vddd} 1.5e-08 ", text)
 
-    def test_restart_with_the_clock_high_fails(self):
-        with self.assertRaises(bench.BenchError):
-            bench.source_lines(PARAMS, 3.03e-6)
+    def test_restart_with_the_clock_high(self):
+        text = bench.source_lines(PARAMS, 3.03e-6)
+        self.assertIn("vclk clk_src 0 pulse({vddd} 0 1.5e-08 {t_edge} {t_edge} {25n-t_edge} 50n)", text)
+
+    def test_restart_inside_a_clock_edge_fails(self):
+        for moment in (3.02005e-6, 3.04505e-6):
+            with self.assertRaises(bench.BenchError):
+                bench.source_lines(PARAMS, moment)
 
     def test_restart_inside_an_input_pulse_fails(self):
         with self.assertRaises(bench.BenchError):
@@ -255,21 +260,50 @@ class Restarts(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.state_lines(columns, {name: "voltage" for name in names}, 0)
 
-    def test_quiet_moment(self):
-        time = [index * 1e-9 for index in range(400)]
-        columns = {"time": time, "xchan.hold": [0.0] * 400, "sample_ack": [0.0] * 400, "data_valid": [0.0] * 400,
-                   "xchan.fold": [1.2 if 330 <= index <= 340 else 0.0 for index in range(400)]}
+    def quiet_columns(self, points, high=()):
+        """Timing signals on a 1 ns grid from 3 us on, each high over its own index ranges."""
+        columns = {"time": [index * 1e-9 for index in range(points)]}
+        for name in bench.EDGE_NODES:
+            spans = dict(high).get(name, [])
+            columns[name] = [1.2 if any(a <= k <= b for a, b in spans) else 0.0 for k in range(points)]
+        return columns
+
+    def test_quiet_moment_between_edges(self):
+        # clock edges at 3.020, 3.045, 3.070 ... us; fold edges at indices 330 and 340
+        columns = self.quiet_columns(400, {"xchan.fold": [(330, 340)]})
         index = bench.quiet_moment(columns, 3e-6, 3e-6 + 390e-9, PARAMS, 1.2)
-        moment = 3e-6 + time[index]
-        self.assertLessEqual(moment, 3e-6 + 370e-9)
-        self.assertGreaterEqual((moment - 20e-9) % 50e-9, 27e-9)
-        self.assertFalse(any(330 <= k <= 340 for k in range(index - 5, index + 6)))
+        self.assertEqual(index, 367)
+        moment = 3e-6 + columns["time"][index]
+        self.assertGreater(min(abs(moment - edge) for edge in bench.clock_edges(PARAMS, 3e-6, 3.4e-6)), 2e-9)
+
+    def test_quiet_moment_inside_a_fold(self):
+        # phi2 rises at 352 and falls after 368 inside a fold from 350 to 375, so 366 on its flat
+        # top is the latest moment; the clock edge at 3.370 us rules out 368
+        columns = self.quiet_columns(400, {"xchan.fold": [(350, 375)], "xchan.phi2": [(352, 368)],
+                                           "xchan.phi1": [(0, 349), (371, 399)]})
+        index = bench.quiet_moment(columns, 3e-6, 3e-6 + 388e-9, PARAMS, 1.2)
+        self.assertEqual(index, 366)
+
+    def test_quiet_moment_skips_a_handshake_edge(self):
+        columns = self.quiet_columns(400, {"sample_ack": [(366, 399)]})
+        index = bench.quiet_moment(columns, 3e-6, 3e-6 + 390e-9, PARAMS, 1.2)
+        self.assertEqual(index, 363)
 
     def test_no_quiet_moment(self):
-        time = [index * 1e-9 for index in range(30)]
-        columns = {"time": time, "xchan.hold": [0.0] * 30, "sample_ack": [0.0] * 30, "data_valid": [0.0] * 30,
-                   "xchan.fold": [0.0] * 30}
+        columns = self.quiet_columns(30)
         self.assertIsNone(bench.quiet_moment(columns, 3e-6, 3e-6 + 29e-9, PARAMS, 1.2))
+
+    def test_missing_timing_signal_fails(self):
+        columns = self.quiet_columns(400)
+        del columns["xchan.phi2"]
+        with self.assertRaises(KeyError):
+            bench.quiet_moment(columns, 3e-6, 3e-6 + 390e-9, PARAMS, 1.2)
+
+    def test_clock_edges(self):
+        edges = bench.clock_edges(PARAMS, 1.0e-6, 1.05e-6)
+        for edge in (1.02e-6, 1.045e-6):
+            self.assertTrue(any(abs(edge - e) < 1e-15 for e in edges))
+        self.assertFalse(any(abs(1.0325e-6 - e) < 1e-9 for e in edges))
 
     def test_crossing_and_value(self):
         time, values = [0, 1, 2, 3, 4], [0, 1, 0, 1, 1]
