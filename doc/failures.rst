@@ -250,6 +250,17 @@ Whole-channel transient stops with 'timestep too small' (partly open)
    pinned down, and two runs of the same circuit without a restart already differ by 0.22 fC
    (below), so the restart stays listed with a 'tool:' reason.
 
+Restart found no quiet moment
+   The first restart asked for the clock low, no fold and no hold or handshake edge within
+   5 ns. At 0.5 uA a fold comes every 50.09 ns against the 50 ns clock, so the fold's phase
+   slips only 0.09 ns a clock period and can stay across the clock's low half for
+   microseconds: a 6.5 pC run at tt stopped at 9.91 us with no such moment in the 2.95 us
+   before it, and at 1.2 uA the folds run back to back. The clock's level matters only at its
+   edges, and a restart restores every node, so the bench now takes any nanosecond with no
+   edge of the clock, a source, fold, phi1, phi2, the comparator, hold, capture, bypass, the
+   integrator reset or the handshake within 2 ns, with the clock and fold high or low. A run
+   that starts with the clock high gets an inverted pulse source.
+
 KLU lost the operating point at ss_hot
    KLU factors the channel's matrix in a third of the time of Sparse 1.3, which saves about
    17 % of a run at tt, since the devices' evaluation takes 83 % of it. With KLU the 15 ns run

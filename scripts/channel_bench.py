@@ -615,40 +615,50 @@ def run_channel(args):
             values = measure(stitched(pieces))
             values["count"] = decode_count([values[f"bit{index}"] for index in range(8)], values["bit_overflow"],
                                            values["logic_high"])
-            values["v_base"] = invert_curve(curve, values["res_base"])
-            values["v_end"] = invert_curve(curve, values["res_end"])
         except BenchError as error:
             failures.append(f"{name}: {error}")
             print(f"channel: {name}: {error}", flush=True)
             continue
-        values["q_rec"] = reconstruct(values["count"], qpkt, cf_eff, values["v_base"], values["v_end"])
         results[name] = values
+
+        # A residue beyond the measured curve still leaves the count and the flags to report.
+        try:
+            for edge in ("base", "end"):
+                values[f"v_{edge}"] = invert_curve(curve, values[f"res_{edge}"])
+        except BenchError as error:
+            failures.append(f"{name}: {error}")
+            print(f"channel: {name}: {error}, so the charge is not reconstructed", flush=True)
+            continue
+        values["q_rec"] = reconstruct(values["count"], qpkt, cf_eff, values["v_base"], values["v_end"])
     pool.shutdown()
 
     for name, values in results.items():
         window = values["t_end"] - values["t_base"]
         q_true = injected_charge(args.case, values["t_end"]) + 1e-9 * window
-        ideal = ideal_count(q_true, qpkt, cf_eff, 0.675, values["v_base"])
         if name == "package":
             prefix = "" if args.case == "window" else f"{args.case}_"
         else:
             prefix = f"{name}_"
         print(f"{prefix}count = {values['count']}")
-        print(f"{prefix}ideal_count = {ideal}")
-        print(f"{prefix}count_error = {abs(values['count'] - ideal)}")
+        if "v_base" in values:
+            ideal = ideal_count(q_true, qpkt, cf_eff, 0.675, values["v_base"])
+            print(f"{prefix}ideal_count = {ideal}")
+            print(f"{prefix}count_error = {abs(values['count'] - ideal)}")
         print(f"{prefix}overload = {int(values['bit_overload'] > values['logic_high'] / 2)}")
         print(f"{prefix}out_min_v = {values['out_min']:.4f}")
         print(f"{prefix}out_max_v = {values['out_max']:.4f}")
         print(f"{prefix}overflow = {int(values['bit_overflow'] > values['logic_high'] / 2)}")
         print(f"{prefix}res_base_v = {values['res_base']:.6f}")
         print(f"{prefix}res_end_v = {values['res_end']:.6f}")
+        if "q_rec" not in values:
+            continue
         print(f"{prefix}v_base = {values['v_base']:.6f}")
         print(f"{prefix}v_end = {values['v_end']:.6f}")
         print(f"{prefix}q_true_fc = {q_true * 1e15:.4f}")
         print(f"{prefix}q_rec_fc = {values['q_rec'] * 1e15:.4f}")
         print(f"{prefix}recon_error_pct = {abs(values['q_rec'] - q_true) / q_true * 100:.5f}")
         print(f"{prefix}recon_error_signed_pct = {(values['q_rec'] - q_true) / q_true * 100:.5f}")
-    if "clean" in results and "clean_restarted" in results:
+    if all("q_rec" in results.get(name, {}) for name in ("clean", "clean_restarted")):
         print(f"restart_shift_fc = {abs(results['clean']['q_rec'] - results['clean_restarted']['q_rec']) * 1e15:.5f}")
     print(f"channel_wall_s = {time.time() - began:.1f}")
     if failures:
