@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test channel channel-clean channel-flowing channel-waveforms channel-range channel-floor channel-restart psp-diagnostic check logic-reset logic-cases plots clean
+.PHONY: all netlists logic test channel channel-clean channel-flowing channel-waveforms channel-range channel-coupling channel-coupling-floor channel-restart psp-diagnostic check logic-reset logic-cases plots clean
 .NOTPARALLEL:
 
 all: netlists logic
@@ -109,6 +109,13 @@ channel-waveforms: all
 # whole channel at tt with 6.5 pC at 0.5 uA, past the counter's wrap (recorded, not in CI)
 channel-range: all
 	signoff sim signoff/blocks.toml channel_range --corner tt --out build/run/channel_range
+
+# counter coupling from the two-copy deck at tt, and its numerical floor (recorded, not in CI)
+channel-coupling: all
+	signoff sim signoff/blocks.toml channel_coupling --corner tt --out build/run/channel_coupling
+
+channel-coupling-floor: all
+	signoff sim signoff/blocks.toml channel_coupling_floor --corner tt --out build/run/channel_coupling_floor
 
 # the restart from a saved state against a run without one: the clean case at tt (not in CI)
 channel-restart: all
