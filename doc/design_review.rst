@@ -245,3 +245,71 @@ diagnosed with copies of the channel deck. Numbers continue those of the first r
      - CI time
      - Short capture benches of core, comparator, phase_gen and residue buffer.
      - capture_fold, capture_flowing and capture_windows benches (blocks configuration)
+
+Findings of the review of the whole-channel work
+------------------------------------------------
+
+The whole-channel bench, the capture benches and the pending list were read, the tt window was
+run again, inputs that the project had not run were put through its own bench, and the revised
+plan was read. Findings 25 to 27 concern the capture and are not mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 25
+     - Every bench loads RES with a fixed 2 pF, while the chip's ADC connects its sampling
+       capacitor at each request from the voltage of its previous sample.
+     - residue error at every capture, unmeasured
+     - Not built yet: the benches are to switch the 2 pF in at the request from a preset
+       voltage and out at the acknowledge.
+     - not covered yet
+   * - 26
+     - Triggers stay blocked for the whole hold, so at 0.5 uA the output leaves the OTA's span
+       and a false OVERLOAD follows.
+     - wrong flags and residues whenever current flows at a capture
+     - Not built yet: triggers are to be held back only until a few ns after the hold edge.
+     - capture_flowing bench, rows ``capture_flowing_peak`` and ``capture_false_overload``
+       (unmet, in ``signoff/pending``)
+   * - 27
+     - Even with an early release, a waited trigger's excess outlasts the one fold exempt from
+       OVERLOAD.
+     - false OVERLOAD at legal current
+     - Not built yet: the OVERLOAD rule is to ignore as many folds after a capture as the worst
+       wait needs.
+     - the same capture bench rows
+   * - 28
+     - The coupling figure was the difference of two long runs whose time grids differ, of the
+       size of its own numerical floor.
+     - ``counter_coupling`` unmeasurable
+     - A deck with two whole channels on one time grid, one on the package path and one on a
+       clean logic supply, gives each kind of event its charge (base readout, a fold as a fixed
+       part plus a part per toggled bit, a clock period, the capture copy) and sums them over
+       the corner's window. At reltol 1e-3 the fold part is Newton error, so the deck runs at
+       1e-4 and reads 0.028 fC at tt. Its floor over numerical variants is a make target.
+     - ``make channel-coupling`` and ``make channel-coupling-floor``; not in CI yet, pending row
+       ``counter_coupling``
+   * - 29
+     - Two long runs a corner did not fit CI, so the channel rows were never signed off, and a
+       2-core machine cannot run CI at all.
+     - channel rows not signed off
+     - CI runs one long run a corner, on the package path, with the bench cut at 100 minutes.
+       The clean run, the coupling floor and the restart check are make targets. The power
+       bench runs 520 ns. A long run still takes 67 to 77 CPU-minutes against the plan's 35.
+     - channel bench in CI: rows ``channel_typical``, ``fold_count`` and ``reconstruction``
+       (design runs of 2026-12-23 at all four corners); README, section CPU; pending row
+       ``long_run_cpu``
+   * - 30
+     - The restart needed the clock low and no fold within 5 ns, which a fold phase that slips
+       0.09 ns a period, or folds back to back, can deny for microseconds, so a run ended with
+       no result.
+     - a long run can end without a result at the specification's own current
+     - A restart takes any moment with no edge of the clock, a source or a timing signal within
+       2 ns, with the clock and fold high or low.
+     - unit tests of the restart; 2 pC at 1.2 uA ran to its end through five restarts; ``make
+       channel-range`` (6.5 pC at 0.5 uA) recorded in the README

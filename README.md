@@ -27,61 +27,129 @@ with N the 9-bit count (COUNT plus 256 OVERFLOW) of folds between the base and t
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, with the kit's wire-load devices) in ngspice 45 with the kit's PSP models; no layout is drawn yet and the real-number model is not built. Each names the run that made it.
+Every figure below comes from the schematic (leaf cells netlisted by xschem, with the kit's wire-load devices) in ngspice 45 with the kit's PSP models. No layout is drawn yet and the real-number model is not built. Each figure names the run that made it. The design runs of 2026-12-23 ran the committed circuit with commit 6dc0118 of the benches, the same deck and settings as the CI bench.
 
 | row of the specification | limit | figure | corner | run |
 |---|---|---|---|---|
 | packet over Cf | 0.2425 to 0.2575 V | 0.2491 to 0.2501 V | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| 2 pC at 0.5 uA, count against the ideal count | within one fold | 80 / 80 (tt), 73 / 73 (ss_hot, ss_cold), 89 / 88 (ff_cold) | all four | design runs of 2026-12-23, commit 6dc0118 |
+| 2 pC at 0.5 uA, reconstructed against injected plus leakage charge | 1 % | 0.064 % (tt), 0.020 % (ss_hot), 0.036 % (ss_cold), 0.121 % (ff_cold) | all four | design runs of 2026-12-23, commit 6dc0118 |
 | ENC, estimate from .noise plus leakage shot noise | <= 600 e | 543.1 e (tt), 552.5 e (ss_hot) | tt, ss_hot | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | phase margin, reset closed | >= 60 deg | 65.3 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
-| static power, idle channel with CLK running | <= 300 uW | 296.4 uW | tt | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| static power, idle channel with CLK running | <= 300 uW | 296.44 uW | tt | power bench, design run of 2026-12-23, commit 6eb9990 |
 | supply ripple, referred to the input | <= 0.05 fC | 0.160 to 0.417 fC (worst at ss_hot), unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
-| 2 pC at 0.5 uA: count against the ideal count, reconstruction | within one fold; 1 % | 80 / 80 and 0.072 % (tt), 73 / 73 and 0.020 % (ss_hot), 73 / 73 and 0.035 % (ss_cold), 89 / 88 and 0.115 % (ff_cold); not measured in CI, where the bench is cut at 55 minutes | all four | design runs of 2026-12-22 to 23, commit 962d2c5, with restarts (below) |
-| 2 pC: change from counter activity through the package path | <= 0.05 fC | 1.229 fC (tt), 0.273 (ss_hot), 0.872 (ss_cold), 1.120 (ff_cold), unmet, and of the same size as the numerical floor of 0.732 fC (tt), so no measurement yet | all four | design runs of 2026-12-22 to 23, commits 962d2c5 (coupling) and 7cd0afc (floor) |
+| change of the 2 pC from counter activity through the package path | <= 0.05 fC | 0.028 fC at reltol 1e-4, an estimate by superposition with no numerical floor yet, not in CI | tt | two-copy coupling deck, design run of 2026-12-23 |
 | packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2457 to 0.2519 V where the sample ran; 4 samples fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
-The whole-channel bench (`scripts/channel_bench.py`) runs the channel with the 2 pC window twice, on the package path and on a clean logic supply, and spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain and the residue path's transfer curve. It prints the count beside the ideal count of the corner, the reconstructed charge and its error, the CPU seconds, timepoints and Newton iterations of each long run, and its stops and restarts. The long runs drive CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, run gear at reltol 1e-3 with a 0.2 ns maximum step, and start from nodesets that `scripts/nodesets.py` writes from a 15 ns run of the same corner.
+### Whole channel
 
-Runs still stop with 'timestep too small' where a Newton iterate of the kit's PSP103 runs away to NaN (see the design failures). The bench takes such a run up again from the state of the latest quiet nanosecond at least 20 ns before the stop (clock low, no source edge, no fold, hold or handshake edge within 5 ns): every node voltage as `.ic` without uic, the sources shifted in time, the two nodes between a package resistor and its inductor left free so that the inductor carries the current that the resistor's drop sets. A run that stops where the one before it stopped goes again from the same state at half the maximum step until 200 ns past the stop. The figures come from the stitched waveforms on a 1 ns grid. A restart at a quiet moment moved the clean case's reconstructed charge at tt by 0.015 fC (the restart case's restarted run against the window bench's clean run, since the restart case's own clean run was stopped to free the machine), more than the 0.01 fC that the check asks for, so the restart stays on the list of open items with a 'tool:' reason.
+The channel bench (`scripts/channel_bench.py`) runs the 2 pC window once on the package path, and beside it spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain and the residue path's transfer curve. It prints the count beside the ideal count of the corner, the reconstructed charge and its error, and the CPU seconds, timepoints and Newton iterations of the long run with its stops and restarts. The long run drives CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, runs gear at reltol 1e-3 with a 0.2 ns maximum step, and starts from nodesets that `scripts/nodesets.py` writes from a 15 ns run of the same corner.
 
-| long run (design runs of 2026-12-22 to 23, commit 962d2c5) | corner | stops / restarts | count / ideal | reconstructed, error | output span | CPU |
-|---|---|---|---|---|---|---|
-| package path | tt | 4 / 5 | 80 / 80 | 2006.39 fC, 0.072 % | 0.524 to 0.707 V | 4,653 s, 66,509 timepoints, 426,910 iterations |
-| clean supply | tt | 0 / 0 | 80 / 80 | 2005.16 fC, 0.010 % | 0.518 to 0.707 V | 3,505 s, 44,901 timepoints, 166,582 iterations |
-| clean supply, one planned restart at 3.267 us (the bench's restart case, which `make channel-restart` runs) | tt | 0 / 1 | 80 / 80 | 2005.17 fC, 0.011 % | 0.518 to 0.707 V | 3,572 s |
-| package path | ss_hot | 0 / 0 | 73 / 73 | 2005.34 fC, 0.020 % | 0.516 to 0.715 V | 4,318 s |
-| clean supply | ss_hot | 0 / 0 | 73 / 73 | 2005.62 fC, 0.033 % | 0.519 to 0.715 V | 3,328 s |
-| package path | ss_cold | 2 / 2 | 73 / 73 | 2005.65 fC, 0.035 % | 0.523 to 0.713 V | 4,510 s |
-| clean supply | ss_cold | 1 / 1 | 73 / 73 | 2006.52 fC, 0.078 % | 0.531 to 0.713 V | 3,470 s |
-| package path | ff_cold | 5 / 5 | 89 / 88 | 2007.26 fC, 0.115 % | 0.427 to 0.703 V | 4,988 s |
-| clean supply | ff_cold | 0 / 0 | 89 / 88 | 2008.38 fC, 0.171 % | 0.438 to 0.703 V | 3,978 s |
+Runs still stop with 'timestep too small' where a Newton iterate of the kit's PSP103 runs away to NaN (see the design failures). The bench takes such a run up again from the latest nanosecond at least 20 ns before the stop with no edge of the clock, a source, fold, phi1, phi2, the comparator, hold, capture, bypass, the integrator reset or the handshake within 2 ns. The clock and fold may be high or low there. Every node voltage of that moment becomes an `.ic` (no uic), the sources are shifted in time, and the two nodes between a package resistor and its inductor stay free, so the inductor carries the current that the resistor's drop sets. A run that stops where the one before it stopped goes again from the same state at half the maximum step until 200 ns past the stop. The figures come from the stitched waveforms on a 1 ns grid. A restart at a quiet moment moved the clean case's reconstructed charge at tt by 0.015 fC (design runs of 2026-12-22 to 23, commit 962d2c5), more than the 0.01 fC that the check asks for, so the stops stay listed with a 'tool:' reason.
 
-The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low in all of them. The figures of a run with restarts rest on the restart, which moved the charge by 0.015 fC at a quiet moment: small beside the rows' one fold and 1 % (20 fC), but more than the 0.01 fC that the check asks for. The runs with no stop (tt, ss_hot and ff_cold clean, ss_hot package) need no restart at all. Each corner's two long runs ran side by side with nine to thirteen runs sharing the machine's eight cores, and a corner's bench took 4,347 to 5,137 s of wall time. CI cuts the channel bench at 55 minutes, so the channel rows stay in `signoff/pending` with these figures: by the wall times above, the channel bench alone would need 75 to 90 minutes in CI, and CI would run past its 100 minutes. The coupling figures, 0.27 to 1.23 fC, are differences of runs whose time steps differ, and the clean case at tt read 2004.94 fC in an earlier run of the same circuit without a restart (ngspice's measurements at its own timepoints, commit 20837f1) against 2005.16 fC here, and the clean case at tt at half the maximum step read 2005.89 fC, a numerical floor of 0.732 fC (the bench's floor case, with the window case's clean run in place of its own, 5,277 CPU-s; design run of 2026-12-23, commit 7cd0afc). The coupling figures are of the same size as that floor, so none is a measurement yet, and tolerances that would put the floor under 0.01 fC cost more CPU than a run has.
+| long run, package path (design runs of 2026-12-23, commit 6dc0118) | stops / restarts | count / ideal | reconstructed, error | output span | CPU | timepoints | iterations |
+|---|---|---|---|---|---|---|---|
+| tt | 7 / 9 | 80 / 80 | 2006.24 fC, 0.064 % | 0.524 to 0.707 V | 4,082 s | 67,788 | 419,765 |
+| ss_hot | 0 / 0 | 73 / 73 | 2005.34 fC, 0.020 % | 0.516 to 0.715 V | 3,995 s | 62,462 | 212,420 |
+| ss_cold | 1 / 1 | 73 / 73 | 2005.68 fC, 0.036 % | 0.523 to 0.713 V | 4,034 s | 63,168 | 254,856 |
+| ff_cold | 8 / 10 | 89 / 88 | 2007.37 fC, 0.121 % | 0.427 to 0.703 V | 4,645 s | 70,226 | 476,780 |
 
-Two other inputs ran at tt with restarts (the bench's pulses and current cases, as `make channel-waveforms` runs them; design runs of 2026-12-23, commit 7cd0afc): 67 pulses of 15 fC every 60 ns ran to the end capture with no stop, COUNT 40 / 40, 1012.62 against 1009.95 fC (0.264 %), output 0.418 to 0.783 V, 3,926 CPU-s; 2 pC at 0.55 uA went through 3 stops, COUNT 80 / 80, 2005.16 against 2004.95 fC (0.010 %), 5,206 CPU-s.
+The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low. The four corners' benches ran side by side with up to thirteen runs sharing the machine's eight cores and took 4,043 to 4,915 s of wall time, nodesets and spare runs included.
 
-The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`; all are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
+The clean-supply run, the restart check and other inputs are make targets outside CI (see Using it). Their figures from earlier design runs at tt (commits 962d2c5 and 7cd0afc, 2026-12-22 to 23): the clean supply counted 80 / 80 and reconstructed within 0.010 % in 3,505 CPU-s with no stop, 67 pulses of 15 fC every 60 ns counted 40 / 40 within 0.264 %, and 2 pC at 0.55 uA counted 80 / 80 within 0.010 %. 2 pC at 1.2 uA, above the fold rate, now runs to its end capture through five restarts (2,882 CPU-s, design run of 2026-12-23, commit 6dc0118), where the earlier restart found no moment to start from. Its end residue of 0.941 V lies beyond the residue curve, so the charge is not reconstructed. Its count and flags come from a second run (below). 6.5 pC at 0.5 uA (`make channel-range`) had passed 5.1 us of its 15.6 us through nine restarts when this was written.
+
+### Counter coupling
+
+The counter coupling is measured on one time grid by the two-copy deck (`benches/coupling.sp`, `scripts/coupling.py`). It holds two whole channels, one with VDDD and VSS through the package path and one on a clean logic supply, each with its own references, detector and ADC, fed the same input and clocks. A fast bench clock takes the logic through its reset and settle cycles, then at 20 MHz the deck runs the base capture with its handshake, four quiet clock periods and eight folds placed by charge pulses 100 ns apart, which toggle one to four counter bits. The difference of the two integrator outputs, read 3 ns before each rising clock edge, gives each kind of event its charge: the base readout, a fold as a fixed part plus a part per toggled bit (least squares over the eight folds), a clock period of the INTEGRATE synchroniser and the capture copy. coupling_fc is their sum over the events of the corner's 2 pC window (80 folds and 99 clock periods at tt), an estimate by superposition.
+
+| deck variant at tt (design runs of 2026-12-23) | base readout | fold, fixed | fold, per bit | clock period | capture copy | coupling_fc | CPU |
+|---|---|---|---|---|---|---|---|
+| reltol 1e-3 | -0.00014 fC | +0.03153 fC | -0.00092 fC | -0.000004 fC | +0.00001 fC | 2.376 fC | 1,812 s |
+| reltol 1e-3, supplies swapped | -0.00014 fC | +0.03037 fC | -0.00723 fC | -0.000004 fC | +0.00001 fC | 1.286 fC | 1,724 s |
+| reltol 1e-4 | -0.00008 fC | +0.00140 fC | -0.00089 fC | +0.000003 fC | 0.00000 fC | 0.028 fC | 2,969 s |
+
+At reltol 1e-3 the fixed part of a fold scatters by 0.03 to 0.07 fC between folds that toggle the same bits, 0.3 to 0.7 mV at the output, which is the Newton tolerance on a 0.5 V node. At reltol 1e-4 it falls about twentyfold, so the deck runs at 1e-4, and the earlier coupling figures from the difference of two long runs (0.27 to 1.23 fC) were numerical as well. The base readout, the clock periods and the capture copy stay below 0.0002 fC in every variant. The floor of the 1e-4 figure (`make channel-coupling-floor`: as is, half the maximum step, reltol 1e-5 and the supplies swapped) and the other corners were started but had not finished when this was written. The deck costs about 50 CPU-minutes a corner at reltol 1e-4, so it is not in CI yet and the row stays listed.
+
+### Supply current
+
+The power bench runs 520 ns of the idle channel from its operating point with CLK running and averages each supply branch over eight whole clock periods. The analog blocks are placed in the bench with a VDDA source each, wired as in `spice/channel.spice`, because ngspice's `.probe` reaches only top-level instances, so the two files must be changed together. The branches add up to the whole channel's current to 1e-8.
+
+| branch (tt, design run of 2026-12-23, commit 6eb9990) | figure | current | power |
+|---|---|---|---|
+| bias, with IBIAS (5 uA) and the reference currents it sends to the blocks | power_bias_ua | 35.31 uA | 42.37 uW |
+| core: OTA, switches and their drivers | power_core_ua | 153.83 uA | 184.60 uW |
+| comparator | power_comparator_ua | 18.71 uA | 22.46 uW |
+| phase_gen, idle | power_phase_gen_ua | 0.003 uA | 0.004 uW |
+| residue buffer | power_residue_ua | 38.36 uA | 46.03 uW |
+| fold logic (VDDD), idle | power_logic_ua | 0.81 uA | 0.98 uW |
+| total | static_uw | 247.03 uA | 296.44 uW |
+
+Of the bias branch, 25.26 uA leaves as reference currents (10.11 uA to the OTA and 5.05 uA each to the comparator, the timer and the residue buffer), so the timer's share of the plan's table is drawn through the bias. The margin to the 300 uW limit is 3.56 uW.
+
+### CPU
+
+ngspice evaluates every device at every Newton iteration, so a long run's cost follows its timepoints and the device count. The fold logic is 2,060 of the channel's 2,351 transistors (88 %):
+
+| register | bits | clock | function |
+|---|---|---|---|
+| fold_count | 8 | fold falling | fold counter |
+| wrapped | 1 | fold falling | OVERFLOW, ninth bit of the count |
+| range_error | 1 | fold falling | OVERLOAD at a second wrap (over 511 folds) |
+| cmp_late, rate_error | 2 | fold falling | OVERLOAD when the comparator is still high after two folds |
+| served_toggle, capture_toggle | 2 | fold falling, capture | first fold after a capture exempt from OVERLOAD |
+| armed | 1 | capture | counter held cleared until the base capture |
+| count, overflow, overload | 10 | capture | capture register, frozen while folding goes on |
+| integrate_meta, integrate_sync | 2 | CLK | INTEGRATE synchroniser |
+| hold_meta, hold_sync | 2 | gated CLK | capture synchroniser |
+| ack_meta, ack_sync | 2 | gated CLK | SAMPLE_ACK synchroniser |
+| state | 4 | gated CLK | readout sequence |
+| timer | 4 | gated CLK | reset (4 cycles) and settle (10 cycles) timer |
+| clear, int_rst_n | 2 | gated CLK | counter clear, integrator reset |
+| hold_req, sample_req, data_valid | 3 | gated CLK | readout outputs |
+
+| part | cells | transistors |
+|---|---|---|
+| flops (sg13g2_dfrbpq_1, 32 transistors each) | 44 | 1,408 |
+| other cells, with 22 inverters and the clock gate (sg13g2_lgcp_1) | 110 | 652 |
+| fold logic | 154 | 2,060 |
+| analog: bias 14, core 122, comparator 16, phase_gen 107, residue buffer 32 | | 291 |
+
+Only `clear` could go for free, since it always equals the inverse of int_rst_n (32 transistors, 1.4 % of the channel). Every other flop carries a function of the readout or of OVERLOAD.
+
+The plan's target for one long run is 35 CPU-minutes (2,100 s). The runs above took 3,995 to 4,645 s, so it is missed by a factor of 1.9 to 2.2. What each lever gave:
+- Lead-in and tail. The base capture comes about 1 us into the run, after RST_N, the INTEGRATE synchroniser and the readout's 4 reset and 10 settle cycles, and its handshake ends about 1.6 us in, when the input starts. DATA_VALID rises about 30 ns before the end of the run. Only about 0.1 us (1.5 %) could go without changing the readout, so the window was left as it is.
+- Package path. On a piece from 1.6 to 2.1 us at tt the package path took 5,594 timepoints against 3,623 on the clean supply: VSS rings by 1.5 to 3.5 mV for about 2 ns after every fold and clock edge, and the step control follows it at 10 to 60 ps. The iterations a timepoint are no higher than on the clean supply (3.7 against 4.2), so the package path's extra iterations in a whole run come from its stops and reruns, about a third of its CPU. A damped decoupling four times larger (20 pF direct and 80 pF through about 6 Ohm on each supply) cut the piece's timepoints by 13 % and the bounce from 15 to 5 mV peak to peak. It was not taken into the circuit, because it quadruples the decoupling area and its effect on the stops is not measured.
+- Logic. Removing `clear` would save 1.4 % of the devices.
+
+The power bench takes 94 to 117 CPU-s at tt (2,813 timepoints), within its 10 CPU-minutes.
+
+CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). A long run sets the critical path at about 70 to 80 minutes, so CI takes about 90 minutes on 8 cores. A 2-core machine cannot hold it within CI's 120 minutes, since the four long runs alone need about 140 minutes of wall time there.
+
+The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
 ## Using it
 
-You need the tools of this machine on PATH: xschem, ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3, and `signoff`, the project's sign-off command. Only the verdict `SIGNOFF PASS` on the last line of `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`.
+You need the tools of this machine on PATH: xschem, ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3, and `signoff`, the project's sign-off command. Only the verdict `SIGNOFF PASS` on the last line of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`.
 
-The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner and prints the count, the ideal count, the held residues and the reconstructed charge (more than an hour of CPU; see Results):
+The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner on the package path and prints the count, the ideal count, the held residues and the reconstructed charge (about 70 CPU-minutes):
 
     make channel
 
-The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. Each configuration prints its wall time; in the fresh-clone CI run of commit 7cd0afc, with three design runs sharing the machine, the specification's configuration took 4,866 s and the block configuration 403 s, 5,271 s in all with installation:
+The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. Each configuration prints its wall time:
 
     make check
 
-Four longer runs are make targets outside CI. Each takes one to three CPU hours at tt:
+The longer runs are make targets outside CI. Each takes one to four CPU hours at tt:
 
 | target | what it runs |
 |---|---|
-| `make channel-waveforms` | the whole channel at 0.55 uA, and with 67 pulses of 15 fC every 60 ns |
-| `make channel-floor` | the clean case again at half the maximum step; prints `floor_fc`, the numerical floor of the coupling figure |
+| `make channel-clean` | the 2 pC window on a clean logic supply |
+| `make channel-waveforms` | the whole channel at 0.55 uA, with 67 pulses of 15 fC every 60 ns, and with 2 pC at 1.2 uA, above the fold rate |
+| `make channel-range` | 6.5 pC at 0.5 uA, 260 folds with OVERFLOW as the ninth bit |
+| `make channel-coupling` | the two-copy coupling deck at tt; prints `coupling_fc` and its parts |
+| `make channel-coupling-floor` | the same deck as is, at half the maximum step, at reltol 1e-5 and with the supplies swapped; prints `coupling_floor_fc`, the spread |
 | `make channel-restart` | the clean case with and without one restart at a quiet moment before 3.3 us; prints `restart_shift_fc` |
 | `make psp-diagnostic` | builds the kit's PSP103 with a report of every evaluation whose terminals leave the rails, for diagnosing a stopped run (never for sign-off) |
 
