@@ -195,8 +195,9 @@ CASES = {
 }
 
 # A run that stops is taken up again from the state of a quiet moment at least 20 ns before the
-# stop, at most this many times for one long run.
-MAX_RESTARTS = 12
+# stop, at most this many times a microsecond of the run: the ff_cold window took 10 in 6.6 us
+# and 6.5 pC at tt more than 12 in 15.6 us.
+RESTARTS_PER_US = 4
 RESTART_BEFORE_STOP = 20e-9
 # Nodes between a package resistor and its inductor are left free at a restart: the operating
 # point then shorts the inductor, so its current is the one that the resistor's drop sets.
@@ -483,7 +484,8 @@ def long_run(folder, name, header, netlist, values):
     state, t0, fine = "nodesets.spice", 0.0, False
     pieces, restarts, stops = [], [], []
     cost = {"cpu_s": 0.0, "timepoints": 0.0, "iterations": 0.0}
-    for segment in range(MAX_RESTARTS + 1):
+    max_restarts = math.ceil(RESTARTS_PER_US * t_full * 1e6)
+    for segment in range(max_restarts + 1):
         stem = f"channel_{name}" + (f"_r{segment}" if segment else "")
         run_values = dict(values, t0=f"{t0:.9g}", t_stop=f"{until:.9g}")
         if fine:
@@ -535,7 +537,7 @@ def long_run(folder, name, header, netlist, values):
                       f"except {' and '.join(FREE_AT_RESTART)}\n" + "\n".join(state_lines(columns, kinds, index)) + "\n")
         print(f"channel: {name} restarts from {moment * 1e6:.4f} us", flush=True)
         state, t0, fine, until = ic.name, moment, False, t_full
-    raise BenchError(f"channel_{name} stopped {len(stops)} times, more than {MAX_RESTARTS} restarts")
+    raise BenchError(f"channel_{name} stopped {len(stops)} times, more than {max_restarts} restarts")
 
 
 def stitched(pieces):
