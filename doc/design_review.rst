@@ -312,4 +312,5 @@ plan was read. Findings 25 to 27 concern the capture and are not mended yet.
      - A restart takes any moment with no edge of the clock, a source or a timing signal within
        2 ns, with the clock and fold high or low.
      - unit tests of the restart; 2 pC at 1.2 uA ran to its end through five restarts; ``make
-       channel-range`` (6.5 pC at 0.5 uA) recorded in the README
+       channel-range`` (6.5 pC at 0.5 uA) ran to its end through 12 restarts, 260 folds against
+       an ideal 260 (README)

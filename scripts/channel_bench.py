@@ -196,7 +196,7 @@ CASES = {
 
 # A run that stops is taken up again from the state of a quiet moment at least 20 ns before the
 # stop, at most this many times a microsecond of the run: the ff_cold window took 10 in 6.6 us
-# and 6.5 pC at tt reached 12 at 8.7 us of its 15.6 us.
+# and 6.5 pC at tt 12 in 15.6 us.
 RESTARTS_PER_US = 4
 RESTART_BEFORE_STOP = 20e-9
 # Nodes between a package resistor and its inductor are left free at a restart: the operating
