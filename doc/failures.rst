@@ -259,7 +259,9 @@ Restart found no quiet moment
    edges, and a restart restores every node, so the bench now takes any nanosecond with no
    edge of the clock, a source, fold, phi1, phi2, the comparator, hold, capture, bypass, the
    integrator reset or the handshake within 2 ns, with the clock and fold high or low. A run
-   that starts with the clock high gets an inverted pulse source.
+   that starts with the clock high gets an inverted pulse source. The 6.5 pC run at tt then
+   needed 12 restarts, the whole of the fixed limit of 12, so the limit now scales with the
+   run's length (4 a microsecond).
 
 KLU lost the operating point at ss_hot
    KLU factors the channel's matrix in a third of the time of Sparse 1.3, which saves about
