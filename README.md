@@ -32,8 +32,8 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 | row of the specification | limit | figure | corner | run |
 |---|---|---|---|---|
 | packet over Cf | 0.2425 to 0.2575 V | 0.2491 to 0.2501 V | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
-| 2 pC at 0.5 uA, count against the ideal count | within one fold | 80 / 80 (tt), 73 / 73 (ss_hot, ss_cold), 89 / 88 (ff_cold) | all four | design runs of 2026-12-23, commit 6dc0118 |
-| 2 pC at 0.5 uA, reconstructed against injected plus leakage charge | 1 % | 0.064 % (tt), 0.020 % (ss_hot), 0.036 % (ss_cold), 0.121 % (ff_cold) | all four | design runs of 2026-12-23, commit 6dc0118 |
+| 2 pC at 0.5 uA, count against the ideal count | within one fold | 80 / 80 (tt), 73 / 73 (ss_hot, ss_cold), 89 / 88 (ff_cold) | all four | fresh-clone CI run of commit c1d77a0 (2026-12-23), the same to the last digit as the design runs of commit 6dc0118 |
+| 2 pC at 0.5 uA, reconstructed against injected plus leakage charge | 1 % | 0.064 % (tt), 0.020 % (ss_hot), 0.036 % (ss_cold), 0.121 % (ff_cold) | all four | fresh-clone CI run of commit c1d77a0 (2026-12-23), the same to the last digit as the design runs of commit 6dc0118 |
 | ENC, estimate from .noise plus leakage shot noise | <= 600 e | 543.1 e (tt), 552.5 e (ss_hot) | tt, ss_hot | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | phase margin, reset closed | >= 60 deg | 65.3 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
@@ -56,7 +56,7 @@ Runs still stop with 'timestep too small' where a Newton iterate of the kit's PS
 | ss_cold | 1 / 1 | 73 / 73 | 2005.68 fC, 0.036 % | 0.523 to 0.713 V | 4,034 s | 63,168 | 254,856 |
 | ff_cold | 8 / 10 | 89 / 88 | 2007.37 fC, 0.121 % | 0.427 to 0.703 V | 4,645 s | 70,226 | 476,780 |
 
-The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low. The four corners' benches ran side by side with up to thirteen runs sharing the machine's eight cores and took 4,043 to 4,915 s of wall time, nodesets and spare runs included.
+The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low. The four corners' benches ran side by side with up to thirteen runs sharing the machine's eight cores and took 4,043 to 4,915 s of wall time, nodesets and spare runs included. The fresh-clone CI run of commit c1d77a0 stopped at the same times and gave the same figures to the last digit, with 3,105 (ss_hot) to 3,835 CPU-s (ff_cold) a long run and 3,141 to 4,000 s of wall time a corner's bench.
 
 The clean-supply run, the restart check and other inputs are make targets outside CI (see Using it). Their figures from earlier design runs at tt (commits 962d2c5 and 7cd0afc, 2026-12-22 to 23): the clean supply counted 80 / 80 and reconstructed within 0.010 % in 3,505 CPU-s with no stop, 67 pulses of 15 fC every 60 ns counted 40 / 40 within 0.264 %, and 2 pC at 0.55 uA counted 80 / 80 within 0.010 %. 2 pC at 1.2 uA, above the fold rate, now runs to its end capture through five restarts, where the earlier restart found no moment to start from: COUNT 78 against an ideal 80, OVERLOAD set, DATA_VALID raised, and the output up to 1.20 V, so the end residue of 0.941 V lies beyond the residue curve and the charge is not reconstructed (2,486 CPU-s, 43,701 timepoints; design runs of 2026-12-23, commits 6dc0118 and 45b82ea, the second of which reports the count of a run whose residue lies beyond the curve). 6.5 pC at 0.5 uA (`make channel-range`) ran its 15.6 us to the end capture through 10 stops and 12 restarts: COUNT 4 with OVERFLOW set, 260 folds against an ideal 260, OVERLOAD low, output 0.456 to 0.707 V, 6516.01 against 6513.95 fC (0.032 %), 11,427 CPU-s and 167,904 timepoints (design run of 2026-12-23, commit 6dc0118, which allowed at most 12 restarts; the limit now scales with the run's length).
 
@@ -125,7 +125,7 @@ The plan's target for one long run is 35 CPU-minutes (2,100 s). The runs above t
 
 The power bench takes 94 to 117 CPU-s at tt (2,813 timepoints), within its 10 CPU-minutes.
 
-CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). A long run sets the critical path at about 70 to 80 minutes, so CI takes about 90 minutes on 8 cores. A 2-core machine cannot hold it within CI's 120 minutes, since the four long runs alone need about 140 minutes of wall time there.
+CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). The fresh-clone CI run of commit c1d77a0 took 5,584 s in all: 5,229 s for the specification's configuration and 352 s for the block configuration, with eight design runs beside it at low priority and two at normal priority. A long run sets the critical path at 55 to 70 minutes there. A 2-core machine cannot hold it within CI's 120 minutes, since the four long runs alone need about 140 minutes of wall time there.
 
 The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
