@@ -291,7 +291,7 @@ plan was read. Findings 25 to 27 concern the capture and are not mended yet.
        clean logic supply, gives each kind of event its charge (base readout, a fold as a fixed
        part plus a part per toggled bit, a clock period, the capture copy) and sums them over
        the corner's window. At reltol 1e-3 the fold part is Newton error, so the deck runs at
-       1e-4 and reads 0.028 fC at tt. Its floor over numerical variants is a make target.
+       1e-4 and reads 0.028 fC at tt, 0.174 fC at ss_hot and 0.115 fC at ff_cold. Its floor over numerical variants is a make target.
      - ``make channel-coupling`` and ``make channel-coupling-floor``; not in CI yet, pending row
        ``counter_coupling``
    * - 29

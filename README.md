@@ -39,7 +39,7 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 | phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | static power, idle channel with CLK running | <= 300 uW | 296.44 uW | tt | power bench, design run of 2026-12-23, commit 6eb9990 |
 | supply ripple, referred to the input | <= 0.05 fC | 0.160 to 0.417 fC (worst at ss_hot), unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
-| change of the 2 pC from counter activity through the package path | <= 0.05 fC | 0.028 fC at reltol 1e-4, an estimate by superposition with no numerical floor yet, not in CI | tt | two-copy coupling deck, design run of 2026-12-23 |
+| change of the 2 pC from counter activity through the package path | <= 0.05 fC | 0.028 fC (tt), 0.174 fC (ss_hot), 0.115 fC (ff_cold), no figure at ss_cold, estimates by superposition at reltol 1e-4 with no numerical floor yet, not in CI, unmet | three of four | two-copy coupling deck, design runs of 2026-12-23 |
 | packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2457 to 0.2519 V where the sample ran; 4 samples fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
@@ -70,7 +70,7 @@ The counter coupling is measured on one time grid by the two-copy deck (`benches
 | reltol 1e-3, supplies swapped | -0.00014 fC | +0.03037 fC | -0.00723 fC | -0.000004 fC | +0.00001 fC | 1.286 fC | 1,724 s |
 | reltol 1e-4 | -0.00008 fC | +0.00140 fC | -0.00089 fC | +0.000003 fC | 0.00000 fC | 0.028 fC | 2,969 s |
 
-At reltol 1e-3 the fixed part of a fold scatters by 0.03 to 0.07 fC between folds that toggle the same bits, 0.3 to 0.7 mV at the output, which is the Newton tolerance on a 0.5 V node. At reltol 1e-4 it falls about twentyfold, so the deck runs at 1e-4, and the earlier coupling figures from the difference of two long runs (0.27 to 1.23 fC) were numerical as well. The base readout, the clock periods and the capture copy stay below 0.0002 fC in every variant. The floor of the 1e-4 figure (`make channel-coupling-floor`: as is, half the maximum step, reltol 1e-5 and the supplies swapped) and the other corners were started but had not finished when this was written. The deck costs about 50 CPU-minutes a corner at reltol 1e-4, so it is not in CI yet and the row stays listed.
+At reltol 1e-3 the fixed part of a fold scatters by 0.03 to 0.07 fC between folds that toggle the same bits, 0.3 to 0.7 mV at the output, which is the Newton tolerance on a 0.5 V node. At reltol 1e-4 it falls about twentyfold, so the deck runs at 1e-4, and the earlier coupling figures from the difference of two long runs (0.27 to 1.23 fC) were numerical as well. The base readout, the clock periods and the capture copy stay below 0.0002 fC in every variant. With the supplies swapped the deck reads 0.022 fC at tt, against 0.028 fC as is. At the other corners it reads 0.174 fC (ss_hot) and 0.115 fC (ff_cold), over the 0.05 fC limit, so the fix is to go into the circuit (damped decoupling between VDDD and VSS inside the IP). At ss_cold the deck's charge pulses gave 7 folds instead of 8 and the copies' fold edges differ by more than 2 ns, so the deck gave no figure there (design runs of 2026-12-23, commit e5cdbba). The floor variants at half the maximum step and at reltol 1e-5 (`make channel-coupling-floor`) did not finish. The deck costs about 50 CPU-minutes a corner at reltol 1e-4, so it is not in CI yet and the row stays listed.
 
 ### Supply current
 
