@@ -307,6 +307,12 @@ Coupling figure near the numerical spread (open)
    measurement yet. A floor under 0.01 fC needs tighter tolerances than any run here could
    afford: half the step already cost 5,277 CPU-s and moved the charge by 0.73 fC.
 
+Coupling deck lost a fold at ss_cold (open)
+   The two-copy deck places its folds with charge pulses sized at tt (15 fC, then 25 fC each).
+   At ss_cold it saw 7 folds instead of 8 in each copy, and the copies' fold edges differed by
+   more than 2 ns, so the script gave no figure (design run of 2026-12-23, commit e5cdbba).
+   The pulses are to follow the corner's packet and threshold.
+
 Packet mismatch samples stopped while folding
    Under second-order gear, 1 to 5 of 10 mismatch samples a corner and the ss_cold nominal run
    stopped with 'timestep too small' while folding. The packet bench runs with backward Euler,
