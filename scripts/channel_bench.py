@@ -166,6 +166,12 @@ def stop_time(text):
     return None
 
 
+def log_errors(text):
+    """Error lines of an ngspice log."""
+    return [line.strip() for line in text.splitlines()
+            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Unable to open|out of memory", line)]
+
+
 def finish(process, deck):
     """Log of a finished run; a run that stopped raises BenchError with its stop time."""
     process.wait()
@@ -173,8 +179,7 @@ def finish(process, deck):
     stopped = stop_time(text)
     if stopped is not None:
         raise BenchError(f"{deck.stem} stopped at {stopped * 1e6:.4f} us ('timestep too small')")
-    errors = [line.strip() for line in text.splitlines()
-              if re.search(r"^\s*(Error|ERROR|Fatal)\b|Unable to open", line)]
+    errors = log_errors(text)
     if process.returncode or errors:
         raise BenchError(f"{deck.name} failed: {(errors or ['exit code ' + str(process.returncode)])[0]}")
     print(f"channel: {deck.stem} done", flush=True)
@@ -500,8 +505,7 @@ def long_run(folder, name, header, netlist, values):
         for key, number in run_cost(log).items():
             cost[key] += number
         stopped = stop_time(log)
-        errors = [line.strip() for line in log.splitlines()
-                  if re.search(r"^\s*(Error|ERROR|Fatal)\b|Unable to open|out of memory", line)]
+        errors = log_errors(log)
         if stopped is None and (process.returncode or errors or "channel_written = 1" not in log):
             raise BenchError(f"{deck.name} failed: {(errors or ['exit code ' + str(process.returncode)])[0]}")
         if stopped is not None and math.isnan(stopped):

@@ -4,7 +4,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -12,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from channel_bench import BenchError, deck_params, deck_text, read_raw, run_cost, stop_time  # noqa: E402
+from channel_bench import BenchError, deck_params, deck_text, log_errors, read_raw, run_cost, stop_time  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches/coupling.sp"
@@ -238,8 +237,7 @@ def run_deck(folder, stem, header, netlist, overrides, state, save):
     stopped = stop_time(log)
     if stopped is not None:
         raise BenchError(f"{stem} stopped at {stopped * 1e6:.4f} us ('timestep too small')")
-    errors = [line.strip() for line in log.splitlines()
-              if re.search(r"^\s*(Error|ERROR|Fatal)\b|Unable to open|out of memory", line)]
+    errors = log_errors(log)
     if process.returncode or errors or "coupling_written = 1" not in log:
         raise BenchError(f"{stem} failed: {(errors or ['exit code ' + str(process.returncode)])[0]}")
     columns, _ = read_raw(folder / f"{stem}.raw")
