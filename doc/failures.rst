@@ -293,7 +293,13 @@ Cost of a whole-channel run
    the readout clocking, a 1 ns maximum step took 24 Newton iterations a nanosecond and no
    limit 18 to 25, against 18 with 0.2 ns, and the 1 ns run stopped at 0.52 us, the unlimited
    one at 0.27, 0.52 and twice at 1.003 us (tt package path, design runs with KLU, commit
-   8a402e0).
+   8a402e0). The package path's extra timepoints come from VSS ringing by 1.5 to 3.5 mV for
+   about 2 ns after every fold and clock edge, which holds the step at 10 to 60 ps (5,594
+   timepoints against 3,623 on the clean supply from 1.6 to 2.1 us at tt, design runs of
+   2026-12-23). Its iterations a timepoint are no higher than the clean supply's, so its extra
+   iterations come from the stops and reruns. A damped decoupling four times larger cut that
+   piece's timepoints by 13 % and is not in the circuit yet (its area and its effect on the
+   stops are open).
 
 Coupling figure near the numerical spread (open)
    The package and clean runs differ by 0.27 to 1.23 fC in reconstructed charge (design runs
@@ -306,6 +312,15 @@ Coupling figure near the numerical spread (open)
    run of 2026-12-23, commit 7cd0afc). The coupling figures are of the same size, so none is a
    measurement yet. A floor under 0.01 fC needs tighter tolerances than any run here could
    afford: half the step already cost 5,277 CPU-s and moved the charge by 0.73 fC.
+   The two-copy deck then showed the cause: at reltol 1e-3 the copies' difference after a fold
+   scatters by 0.03 to 0.07 fC between folds that toggle the same bits, the Newton tolerance on
+   the 0.5 V output, and at 1e-4 it falls about twentyfold. The deck now runs at 1e-4 (0.028 fC
+   at tt, design run of 2026-12-23), and the long runs no longer give a coupling figure.
+
+Long run gave no count above the residue curve
+   At 2 pC and 1.2 uA the output rails and the end residue (0.941 V) lies beyond the measured
+   residue curve, so the bench raised before it printed the count or the flags. It now prints
+   the count and flags of such a run and reports only the reconstruction as missing.
 
 Coupling deck lost a fold at ss_cold (open)
    The two-copy deck places its folds with charge pulses sized at tt (15 fC, then 25 fC each).
