@@ -322,11 +322,15 @@ Long run gave no count above the residue curve
    residue curve, so the bench raised before it printed the count or the flags. It now prints
    the count and flags of such a run and reports only the reconstruction as missing.
 
-Coupling deck lost a fold at ss_cold (open)
-   The two-copy deck places its folds with charge pulses sized at tt (15 fC, then 25 fC each).
+Coupling deck lost a fold at the slow corners
+   The two-copy deck placed its folds with charge pulses sized at tt (15 fC, then 25 fC each).
    At ss_cold it saw 7 folds instead of 8 in each copy, and the copies' fold edges differed by
-   more than 2 ns, so the script gave no figure (design run of 2026-12-23, commit e5cdbba).
-   The pulses are to follow the corner's packet and threshold.
+   more than 2 ns, so the script gave no figure. At ss_hot the third pulse fired no fold and the
+   fourth fired it (design runs of 2026-12-23, commit e5cdbba). The packet follows Cf, which is
+   27.5 fC at ss, so each 25 fC pulse left the output 23 mV lower than the one before, and the
+   15 fC first pulse had only 25 mV of overdrive to lose. The first pulse is now 0.2 V times the
+   corner's Cf, about 75 mV past VRC, and every later pulse is the corner's packet from the
+   channel bench's spare run, so each fold sees the same overdrive.
 
 Packet mismatch samples stopped while folding
    Under second-order gear, 1 to 5 of 10 mismatch samples a corner and the ss_cold nominal run

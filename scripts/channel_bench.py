@@ -198,6 +198,9 @@ CASES = {
     "range": {"package": {"package": 1, "q_in": "6.5p", "t_integrate_off": "14.8u", "t_stop": "15.6u"}},
     "restart": {"clean": {"package": 0}, "clean_restarted": {"package": 0, "restart_at": "3.3u"}},
 }
+# cases that also run the two-copy coupling deck, on a core of its own
+COUPLING_CASES = ("window",)
+CLOCK_PERIOD = 50e-9
 
 # A run that stops is taken up again from the state of a quiet moment at least 20 ns before the
 # stop, at most this many times a microsecond of the run: the ff_cold window took 10 in 6.6 us
@@ -603,6 +606,13 @@ def run_channel(args):
     print(f"cf_eff_ff = {spare['cf_eff_ff']:.4f}")
     print(f"qpkt_fc = {spare['qpkt_fc']:.4f}")
 
+    # coupling deck, meanwhile
+    coupling_run = None
+    if args.case in COUPLING_CASES:
+        import coupling
+        coupling_pool = ThreadPoolExecutor(max_workers=1)
+        coupling_run = coupling_pool.submit(coupling.coupling_parts, folder, header, netlist, cf_eff, qpkt)
+
     results, failures = {}, []
     for name, future in long_runs.items():
         try:
@@ -666,6 +676,20 @@ def run_channel(args):
         print(f"{prefix}recon_error_signed_pct = {(values['q_rec'] - q_true) / q_true * 100:.5f}")
     if all("q_rec" in results.get(name, {}) for name in ("clean", "clean_restarted")):
         print(f"restart_shift_fc = {abs(results['clean']['q_rec'] - results['clean_restarted']['q_rec']) * 1e15:.5f}")
+
+    # The coupling deck's events are summed over the long run's window.
+    if coupling_run is not None:
+        try:
+            parts, cost = coupling_run.result()
+            if "package" not in results:
+                raise coupling.BenchError("the long run gave no window to sum the events over")
+            window = results["package"]
+            periods = round((window["t_end"] - window["t_base"]) / CLOCK_PERIOD)
+            coupling.print_parts(parts, cost, window["count"], periods)
+        except coupling.BenchError as error:
+            failures.append(f"coupling: {error}")
+            print(f"channel: coupling: {error}", flush=True)
+        coupling_pool.shutdown()
     print(f"channel_wall_s = {time.time() - began:.1f}")
     if failures:
         raise BenchError("; ".join(failures))

@@ -263,13 +263,20 @@ def write_nodesets(folder, header, netlist):
     print(f"coupling: wrote {len(lines)} nodesets", flush=True)
 
 
-def coupling_parts(folder, header, netlist, cf_eff, variant="as_is"):
+def pulse_overrides(cf_eff, q_packet):
+    """Deck parameters that size the charge pulses for the corner's Cf and packet."""
+    if not (10e-15 < cf_eff < 1e-12 and 2e-15 < q_packet < 100e-15):
+        raise BenchError(f"Cf of {cf_eff * 1e15:.3g} fF or packet of {q_packet * 1e15:.3g} fC is out of range")
+    return {"cf_eff": f"{cf_eff * 1e15:.4f}f", "q_packet": f"{q_packet * 1e15:.4f}f"}
+
+
+def coupling_parts(folder, header, netlist, cf_eff, q_packet, variant="as_is"):
     """Each event kind's charge difference from one run of the deck, and the run's cost."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not (folder / "coupling_nodesets.spice").exists():
         write_nodesets(folder, header, netlist)
-    overrides = VARIANTS[variant]
+    overrides = {**pulse_overrides(cf_eff, q_packet), **VARIANTS[variant]}
     package = f"xchan{overrides.get('package_copy', '1')}"
     clean = "xchan2" if package == "xchan1" else "xchan1"
     save = f"coupling_save_{package}.spice"
@@ -303,14 +310,15 @@ def print_parts(parts, cost, folds, periods, prefix=""):
     return abs(total) * fc
 
 
-def run_floor(folder, header, netlist, cf_eff, folds, periods):
+def run_floor(folder, header, netlist, cf_eff, q_packet, folds, periods):
     """coupling_fc of every numerical variant, two runs at a time, and their spread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not (folder / "coupling_nodesets.spice").exists():
         write_nodesets(folder, header, netlist)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(coupling_parts, folder, header, netlist, cf_eff, name) for name in VARIANTS}
+        futures = {name: pool.submit(coupling_parts, folder, header, netlist, cf_eff, q_packet, name)
+                   for name in VARIANTS}
         results = {name: future.result() for name, future in futures.items()}
     figures = {name: print_parts(parts, cost, folds, periods, prefix=f"{name}_")
                for name, (parts, cost) in results.items()}
@@ -324,6 +332,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cf-eff-ff", type=float, default=100.0, help="charge gain of the integrator")
+    parser.add_argument("--qpkt-fc", type=float, default=25.0, help="fold packet of the corner")
     parser.add_argument("--folds", type=int, default=80, help="folds of the window")
     parser.add_argument("--periods", type=int, default=99, help="clock periods of the window")
     parser.add_argument("--floor", action="store_true", help="spread over the numerical variants")
@@ -335,9 +344,9 @@ def main(argv=None):
     began = time.time()
     try:
         if args.floor:
-            run_floor(args.dir, header, netlist, args.cf_eff_ff * 1e-15, args.folds, args.periods)
+            run_floor(args.dir, header, netlist, args.cf_eff_ff * 1e-15, args.qpkt_fc * 1e-15, args.folds, args.periods)
         else:
-            parts, cost = coupling_parts(args.dir, header, netlist, args.cf_eff_ff * 1e-15)
+            parts, cost = coupling_parts(args.dir, header, netlist, args.cf_eff_ff * 1e-15, args.qpkt_fc * 1e-15)
             print_parts(parts, cost, args.folds, args.periods)
     except (BenchError, OSError) as error:
         print(f"coupling: {error}", file=sys.stderr)

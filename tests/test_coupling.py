@@ -114,6 +114,21 @@ class Sum(unittest.TestCase):
             coupling.window_sum(self.PARTS, -1, 99)
 
 
+class Pulses(unittest.TestCase):
+    def test_corner_sizes(self):
+        print("coupling test: pulses sized for the corner")
+        overrides = coupling.pulse_overrides(110.4517e-15, 27.5172e-15)
+        self.assertEqual(overrides, {"cf_eff": "110.4517f", "q_packet": "27.5172f"})
+        text = coupling.deck_text(coupling.TEMPLATE, "header.spice", "cells.spice", overrides)
+        self.assertIn(".param cf_eff=110.4517f q_packet=27.5172f", text)
+        self.assertIn("q_first={0.2 * cf_eff} q_fold={q_packet}", text)
+
+    def test_out_of_range(self):
+        for cf_eff, q_packet in ((110.45, 27.5e-15), (110.45e-15, 27.5), (math.nan, 27.5e-15), (110e-15, -25e-15)):
+            with self.assertRaises(BenchError):
+                coupling.pulse_overrides(cf_eff, q_packet)
+
+
 class Events(unittest.TestCase):
     def test_known_parts(self):
         print("coupling test: events of a synthetic run")
