@@ -15,11 +15,12 @@
 .param t_slow={t_clock + (n_fast - 1) * t_fast + 50n}
 
 * folds: q_first, then n_fold - 1 pulses of q_fold, one every t_fold_period from t_fold
-* The first pulse lifts the output 0.2 V from its reset level, about 75 mV past VRC, and every later
-* pulse is one packet of the corner, so each fold fires with the same overdrive. With 25 fC pulses
-* the level drifts by the packet's error each fold (23 mV at ss) and a fold is missed.
+* The first pulse lifts the output 0.15 V from its reset level to about 0.71 V, the peak at which
+* the long run folds, and every later pulse is one packet of the corner, so each fold fires from the
+* same level. With 25 fC pulses the level drifts by the packet's error each fold (23 mV at ss) and
+* a fold is missed.
 .param cf_eff=100.44f q_packet=25.09f
-.param q_first={0.2 * cf_eff} q_fold={q_packet} n_fold=8 t_fold=1.199u t_fold_period=100n t_pulse=2n
+.param q_first={0.15 * cf_eff} q_fold={q_packet} n_fold=8 t_fold=1.199u t_fold_period=100n t_pulse=2n
 
 * supplies
 * VDDA is ideal for both copies. The copy on the package path takes VDDD and VSS through

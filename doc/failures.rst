@@ -317,6 +317,28 @@ Coupling figure near the numerical spread (open)
    the 0.5 V output, and at 1e-4 it falls about twentyfold. The deck now runs at 1e-4 (0.028 fC
    at tt, design run of 2026-12-23), and the long runs no longer give a coupling figure.
 
+Larger logic decoupling moved the coupling both ways
+   With 20 pF and 10 Ohm between VDDD and VSS the two-copy deck read over 0.05 fC at ss_hot and
+   ff_cold. Five 20 pF branches (one through 11 Ohm, four through 26 Ohm, 100 pF and 4 Ohm in all)
+   were tried, so that the counter's edge current would circulate on chip. With the deck's first
+   pulse at 0.2 V times Cf the coupling went from 0.473 to 0.373 fC at tt, from 0.131 to 0.012 fC
+   at ss_hot and from 0.062 to 1.041 fC at ff_cold, and read 0.020 fC at ss_cold (design runs of
+   2026-12-23 on commit 567c83f, with and without the decoupling). The 2 nH package loop with
+   100 pF rings at about 50 MHz and decays in about 6 ns, against about 0.4 ns with 20 pF and
+   10 Ohm, so its transient may reach into the fold's phases; this was not measured further. The
+   same runs cut the long run's timepoints by 12 to 17 % at every corner, and at tt removed every
+   stop and halved the Newton iterations (197,733 against 419,765). The decoupling was taken out
+   again, so the circuit keeps 20 pF and 10 Ohm.
+
+Coupling estimate depends on the level at which a fold starts (open)
+   On the same circuit the deck's figure changes by up to ten times with the output level from
+   which its folds start: 0.044 fC at about 0.71 V against 0.473 fC at about 0.76 V at tt, and
+   0.568 against 0.062 fC at ff_cold (design runs of 2026-12-23, commit 567c83f). The fold-to-fold
+   charge also drifts within a run (0.0012 to 0.0127 fC at ff_cold) more than the toggled bits
+   explain. The deck starts its folds at about 0.71 V, the long run's peak, but a figure that
+   moves this much with the level is an estimate with a large spread, and the numerical floor
+   over the variants has not been measured to its end.
+
 Long run gave no count above the residue curve
    At 2 pC and 1.2 uA the output rails and the end residue (0.941 V) lies beyond the measured
    residue curve, so the bench raised before it printed the count or the flags. It now prints
@@ -328,9 +350,10 @@ Coupling deck lost a fold at the slow corners
    more than 2 ns, so the script gave no figure. At ss_hot the third pulse fired no fold and the
    fourth fired it (design runs of 2026-12-23, commit e5cdbba). The packet follows Cf, which is
    27.5 fC at ss, so each 25 fC pulse left the output 23 mV lower than the one before, and the
-   15 fC first pulse had only 25 mV of overdrive to lose. The first pulse is now 0.2 V times the
-   corner's Cf, about 75 mV past VRC, and every later pulse is the corner's packet from the
-   channel bench's spare run, so each fold sees the same overdrive.
+   15 fC first pulse had only 25 mV of overdrive to lose. The first pulse is now 0.15 V times the
+   corner's Cf, which lifts the output to about 0.71 V, the peak at which the long run folds, and
+   every later pulse is the corner's packet from the channel bench's spare run, so each fold starts
+   from the same level.
 
 Packet mismatch samples stopped while folding
    Under second-order gear, 1 to 5 of 10 mismatch samples a corner and the ss_cold nominal run

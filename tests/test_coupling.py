@@ -121,7 +121,7 @@ class Pulses(unittest.TestCase):
         self.assertEqual(overrides, {"cf_eff": "110.4517f", "q_packet": "27.5172f"})
         text = coupling.deck_text(coupling.TEMPLATE, "header.spice", "cells.spice", overrides)
         self.assertIn(".param cf_eff=110.4517f q_packet=27.5172f", text)
-        self.assertIn("q_first={0.2 * cf_eff} q_fold={q_packet}", text)
+        self.assertIn("q_first={0.15 * cf_eff} q_fold={q_packet}", text)
 
     def test_out_of_range(self):
         for cf_eff, q_packet in ((110.45, 27.5e-15), (110.45e-15, 27.5), (math.nan, 27.5e-15), (110e-15, -25e-15)):
