@@ -291,8 +291,13 @@ plan was read. Findings 25 to 27 concern the capture and are not mended yet.
        clean logic supply, gives each kind of event its charge (base readout, a fold as a fixed
        part plus a part per toggled bit, a clock period, the capture copy) and sums them over
        the corner's window. At reltol 1e-3 the fold part is Newton error, so the deck runs at
-       1e-4 and reads 0.028 fC at tt, 0.174 fC at ss_hot and 0.115 fC at ff_cold. Its floor over numerical variants is a make target.
-     - ``make channel-coupling`` and ``make channel-coupling-floor``; not in CI yet, pending row
+       1e-4. Its pulses follow the corner's Cf and packet, and its folds start at the long run's
+       peak output. The channel bench runs it beside each corner's long run: 0.044 fC at tt,
+       0.125 fC at ss_hot, 0.045 fC at ss_cold and 0.568 fC at ff_cold, with a spread of up to
+       ten times when the folds start 50 mV higher. Its floor over numerical variants is a make
+       target that has not been run to its end.
+     - channel bench in CI, row ``counter_coupling`` at every corner (design runs of
+       2026-12-23, deck as committed in 33a62fd); ``make channel-coupling-floor``; pending row
        ``counter_coupling``
    * - 29
      - Two long runs a corner did not fit CI, so the channel rows were never signed off, and a
