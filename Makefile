@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test channel channel-clean channel-flowing channel-waveforms channel-range channel-coupling channel-coupling-floor channel-restart psp-diagnostic check logic-reset logic-cases plots clean
+.PHONY: all netlists logic test channel channel-clean channel-flowing channel-waveforms channel-range channel-coupling channel-window-coupling channel-coupling-floor channel-restart psp-diagnostic check logic-reset logic-cases plots clean
 .NOTPARALLEL:
 
 all: netlists logic
@@ -113,6 +113,11 @@ channel-range: all
 # counter coupling from the two-copy deck at tt, and its numerical floor (recorded, not in CI)
 channel-coupling: all
 	signoff sim signoff/blocks.toml channel_coupling --corner tt --out build/run/channel_coupling
+
+# the window with the coupling deck beside it at one corner (recorded, not in CI)
+CORNER ?= tt
+channel-window-coupling: all
+	signoff sim signoff/blocks.toml channel_window_coupling --corner $(CORNER) --out build/run/channel_window_coupling_$(CORNER)
 
 channel-coupling-floor: all
 	signoff sim signoff/blocks.toml channel_coupling_floor --corner tt --out build/run/channel_coupling_floor

@@ -292,13 +292,13 @@ plan was read. Findings 25 to 27 concern the capture and are not mended yet.
        part plus a part per toggled bit, a clock period, the capture copy) and sums them over
        the corner's window. At reltol 1e-3 the fold part is Newton error, so the deck runs at
        1e-4. Its pulses follow the corner's Cf and packet, and its folds start at the long run's
-       peak output. The channel bench runs it beside each corner's long run: 0.044 fC at tt,
+       peak output. Beside each corner's long run it reads 0.044 fC at tt,
        0.125 fC at ss_hot, 0.045 fC at ss_cold and 0.568 fC at ff_cold, with a spread of up to
        ten times when the folds start 50 mV higher. Its floor over numerical variants is a make
-       target that has not been run to its end.
-     - channel bench in CI, row ``counter_coupling`` at every corner (design runs of
-       2026-12-23, deck as committed in 33a62fd); ``make channel-coupling-floor``; pending row
-       ``counter_coupling``
+       target that has not been run to its end. Beside the long runs in CI the deck slowed them
+       about 1.45 times, so it runs outside CI.
+     - ``make channel-window-coupling`` and ``make channel-coupling-floor`` (design runs of
+       2026-12-23, deck as committed in 33a62fd); not in CI, pending row ``counter_coupling``
    * - 29
      - Two long runs a corner did not fit CI, so the channel rows were never signed off, and a
        2-core machine cannot run CI at all.

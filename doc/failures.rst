@@ -339,6 +339,13 @@ Coupling estimate depends on the level at which a fold starts (open)
    moves this much with the level is an estimate with a large spread, and the numerical floor
    over the variants has not been measured to its end.
 
+Coupling deck beside the long runs slowed CI
+   In the fresh-clone CI run of commit 33a62fd the channel bench ran the coupling deck beside
+   each corner's long run, eight runs on eight cores after the packet bench. The long runs went
+   about 1.45 times slower than with four runs (the tt run's first stop came 23 minutes in,
+   against 16 in the CI run of commit c1d77a0), which would take CI past its 120 minutes. The
+   deck now runs outside CI, in the window_coupling case (make channel-window-coupling).
+
 Long run gave no count above the residue curve
    At 2 pC and 1.2 uA the output rails and the end residue (0.941 V) lies beyond the measured
    residue curve, so the bench raised before it printed the count or the flags. It now prints

@@ -197,9 +197,12 @@ CASES = {
     "fast": {"package": {"package": 1, "i_in": "1.2u", "t_integrate_off": "3.467u", "t_stop": "4.267u"}},
     "range": {"package": {"package": 1, "q_in": "6.5p", "t_integrate_off": "14.8u", "t_stop": "15.6u"}},
     "restart": {"clean": {"package": 0}, "clean_restarted": {"package": 0, "restart_at": "3.3u"}},
+    "window_coupling": {"package": {"package": 1}},
 }
 # cases that also run the two-copy coupling deck, on a core of its own
-COUPLING_CASES = ("window",)
+# The window case leaves it out: beside the four corners' long runs it slowed CI's channel phase by
+# about 1.45 times, past CI's time.
+COUPLING_CASES = ("window_coupling",)
 CLOCK_PERIOD = 50e-9
 
 # A run that stops is taken up again from the state of a quiet moment at least 20 ns before the

@@ -39,13 +39,13 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 | phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | static power, idle channel with CLK running | <= 300 uW | 296.44 uW | tt | power bench, design run of 2026-12-23, commit 6eb9990 |
 | supply ripple, referred to the input | <= 0.05 fC | 0.160 to 0.417 fC (worst at ss_hot), unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
-| change of the 2 pC from counter activity through the package path | <= 0.05 fC | 0.044 fC (tt), 0.125 fC (ss_hot), 0.045 fC (ss_cold), 0.568 fC (ff_cold), estimates by superposition whose numerical floor is not measured yet, unmet | all four | two-copy coupling deck in the channel bench, design runs of 2026-12-23 (deck as committed in 33a62fd) CI_ROW |
+| change of the 2 pC from counter activity through the package path | <= 0.05 fC | 0.044 fC (tt), 0.125 fC (ss_hot), 0.045 fC (ss_cold), 0.568 fC (ff_cold), estimates by superposition whose numerical floor is not measured yet, unmet | all four | two-copy coupling deck in the channel bench, design runs of 2026-12-23 (deck as committed in 33a62fd) |
 | packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2457 to 0.2519 V where the sample ran; 4 samples fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
 ### Whole channel
 
-The channel bench (`scripts/channel_bench.py`) runs the 2 pC window once on the package path, and beside it spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain and the residue path's transfer curve, and the two-copy coupling deck (see Counter coupling). It prints the count beside the ideal count of the corner, the reconstructed charge and its error, and the CPU seconds, timepoints and Newton iterations of the long run with its stops and restarts. The long run drives CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, runs gear at reltol 1e-3 with a 0.2 ns maximum step, and starts from nodesets that `scripts/nodesets.py` writes from a 15 ns run of the same corner.
+The channel bench (`scripts/channel_bench.py`) runs the 2 pC window once on the package path, and beside it spare-core runs for the packet (0.5 uA, from the steady fold period), the charge gain and the residue path's transfer curve. It prints the count beside the ideal count of the corner, the reconstructed charge and its error, and the CPU seconds, timepoints and Newton iterations of the long run with its stops and restarts. The long run drives CLK, RST_N and INTEGRATE with 0.1 ns edges through their 50 Ohm, runs gear at reltol 1e-3 with a 0.2 ns maximum step, and starts from nodesets that `scripts/nodesets.py` writes from a 15 ns run of the same corner.
 
 Runs still stop with 'timestep too small' where a Newton iterate of the kit's PSP103 runs away to NaN (see the design failures). The bench takes such a run up again from the latest nanosecond at least 20 ns before the stop with no edge of the clock, a source, fold, phi1, phi2, the comparator, hold, capture, bypass, the integrator reset or the handshake within 2 ns. The clock and fold may be high or low there. Every node voltage of that moment becomes an `.ic` (no uic), the sources are shifted in time, and the two nodes between a package resistor and its inductor stay free, so the inductor carries the current that the resistor's drop sets. A run that stops where the one before it stopped goes again from the same state at half the maximum step until 200 ns past the stop. The figures come from the stitched waveforms on a 1 ns grid. A restart at a quiet moment moved the clean case's reconstructed charge at tt by 0.015 fC (design runs of 2026-12-22 to 23, commit 962d2c5), more than the 0.01 fC that the check asks for, so the stops stay listed with a 'tool:' reason.
 
@@ -64,7 +64,7 @@ The clean-supply run, the restart check and other inputs are make targets outsid
 
 The counter coupling is measured on one time grid by the two-copy deck (`benches/coupling.sp`, `scripts/coupling.py`). It holds two whole channels, one with VDDD and VSS through the package path and one on a clean logic supply, each with its own references, detector and ADC, fed the same input and clocks. A fast bench clock takes the logic through its reset and settle cycles, then at 20 MHz the deck runs the base capture with its handshake, four quiet clock periods and eight folds, which toggle one to four counter bits. The folds are placed by charge pulses 100 ns apart: the first lifts the output 0.15 V times the corner's Cf from its reset level, to about 0.71 V where the long run folds, and each later one is the corner's packet, so every fold starts from the same level. The difference of the two integrator outputs, read 3 ns before each rising clock edge, gives each kind of event its charge: the base readout, a fold as a fixed part plus a part per toggled bit (least squares over the eight folds), a clock period of the INTEGRATE synchroniser and the capture copy. coupling_fc is their sum over the events of the corner's 2 pC window, an estimate by superposition.
 
-The channel bench runs the deck in CI beside the window's long run at every corner, with Cf and the packet from its spare run and the long run's count and clock periods. The deck runs gear at reltol 1e-4: at 1e-3 the fixed part of a fold scattered by 0.03 to 0.07 fC between folds that toggle the same bits, the Newton tolerance on the output, and read 2.376 fC at tt.
+`make channel-window-coupling CORNER=tt` (or another corner) runs the deck beside the window's long run, on a core of its own, with Cf and the packet from the bench's spare run and the long run's count and clock periods, and `make channel-coupling` runs the deck alone with the values of tt. The deck is not in CI. Beside the four corners' long runs it slowed them by about 1.45 times in the fresh-clone CI run of commit 33a62fd (the tt long run reached its first stop after 23 minutes against 16 in the CI run of c1d77a0), which would take CI past its 120 minutes, so the row stays listed and its figures come from design runs. The deck runs gear at reltol 1e-4: at 1e-3 the fixed part of a fold scattered by 0.03 to 0.07 fC between folds that toggle the same bits, the Newton tolerance on the output, and read 2.376 fC at tt.
 
 | corner (design runs of 2026-12-23, deck as committed in 33a62fd) | fold, fixed | fold, per bit | coupling_fc | CPU | timepoints |
 |---|---|---|---|---|---|
@@ -73,9 +73,9 @@ The channel bench runs the deck in CI beside the window's long run at every corn
 | ss_cold, 73 folds | -0.00045 fC | -0.00008 fC | 0.045 fC | 3,945 s | 31,254 |
 | ff_cold, 89 folds | +0.00697 fC | -0.00030 fC | 0.568 fC | 4,056 s | 32,866 |
 
-The base readout, the clock periods and the capture copy stay below 0.0002 fC at every corner, so the folds carry the figure. CI_COUPLING_SENTENCE The limit of 0.05 fC is met at tt and ss_cold and missed at ss_hot and ff_cold, so the row stays listed.
+The base readout, the clock periods and the capture copy stay below 0.0002 fC at every corner, so the folds carry the figure. The limit of 0.05 fC is met at tt and ss_cold and missed at ss_hot and ff_cold, so the row stays listed.
 
-The figure is not yet a stable measurement. With the first pulse at 0.2 V times Cf, so that the folds start near 0.76 V, the same circuit read 0.473 fC at tt and 0.062 fC at ff_cold, and the fold-to-fold charge drifts within a run by more than the toggled bits explain (0.0012 to 0.0127 fC at ff_cold). Its numerical floor, the spread over the deck at half the maximum step, at reltol 1e-5 and with the copies' supplies swapped (`make channel-coupling-floor`), has not been run to its end: the three variants started at tt in the design runs above had not finished when CI took the machine. FLOOR_SENTENCE
+The figure is not yet a stable measurement. With the first pulse at 0.2 V times Cf, so that the folds start near 0.76 V, the same circuit read 0.473 fC at tt and 0.062 fC at ff_cold, and the fold-to-fold charge drifts within a run by more than the toggled bits explain (0.0012 to 0.0127 fC at ff_cold). Its numerical floor, the spread over the deck at half the maximum step, at reltol 1e-5 and with the copies' supplies swapped (`make channel-coupling-floor`), has not been run to its end: the three variants started at tt in the design runs above had not finished when CI took the machine.
 
 A larger damped decoupling of VDDD (100 pF in five branches, 4 Ohm in all, against 20 pF and 10 Ohm) was tried as the circuit fix. With the folds starting near 0.76 V it moved the coupling from 0.473 to 0.373 fC at tt and from 0.131 to 0.012 fC at ss_hot, but from 0.062 to 1.041 fC at ff_cold, so it was not kept (see the design failures).
 
@@ -132,7 +132,7 @@ The plan's target for one long run is 35 CPU-minutes (2,100 s). The runs above t
 
 The power bench takes 94 to 117 CPU-s at tt (2,813 timepoints), within its 10 CPU-minutes.
 
-CI runs the channel bench at four corners, each with its long run and the coupling deck beside it, the packet bench with 10 mismatch samples at each, and the short benches: about 11 CPU-hours for the specification's configuration and 12 for both (an estimate from the design runs above and the benches' earlier CI times). CI_TIME_SENTENCE A corner's channel bench sets the critical path at about an hour. A 2-core machine cannot hold CI within 120 minutes, since the four long runs and the four coupling decks alone need about four hours of wall time there.
+CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). The fresh-clone CI run of commit c1d77a0 took 5,584 s in all: 5,229 s for the specification's configuration and 352 s for the block configuration, with eight design runs beside it at low priority and two at normal priority. The packet bench ran first there, for about 20 minutes, and a long run then set the critical path at 55 to 70 minutes. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. With the coupling deck beside each long run, CI took longer than this session could wait, at about 1.45 times the long runs' pace, so the deck was taken out of CI again (fresh-clone CI run of commit 33a62fd, stopped unfinished).
 
 The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
@@ -140,7 +140,7 @@ The block budgets of the plan and the cases of the design review are rows of `si
 
 You need the tools of this machine on PATH: xschem, ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3, and `signoff`, the project's sign-off command. Only the verdict `SIGNOFF PASS` on the last line of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`.
 
-The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner on the package path and prints the count, the ideal count, the held residues and the reconstructed charge, with the coupling deck beside it on a second core (about 65 CPU-minutes each):
+The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner on the package path and prints the count, the ideal count, the held residues and the reconstructed charge (about 65 CPU-minutes):
 
     make channel
 
@@ -156,6 +156,7 @@ The longer runs are make targets outside CI. Each takes one to four CPU hours at
 | `make channel-waveforms` | the whole channel at 0.55 uA, with 67 pulses of 15 fC every 60 ns, and with 2 pC at 1.2 uA, above the fold rate |
 | `make channel-range` | 6.5 pC at 0.5 uA, 260 folds with OVERFLOW as the ninth bit |
 | `make channel-coupling` | the two-copy coupling deck at tt; prints `coupling_fc` and its parts |
+| `make channel-window-coupling CORNER=ss_hot` | the window's long run with the coupling deck beside it, at one corner; prints the window's figures and `coupling_fc` summed over its count |
 | `make channel-coupling-floor` | the same deck as is, at half the maximum step, at reltol 1e-5 and with the supplies swapped; prints `coupling_floor_fc`, the spread |
 | `make channel-restart` | the clean case with and without one restart at a quiet moment before 3.3 us; prints `restart_shift_fc` |
 | `make psp-diagnostic` | builds the kit's PSP103 with a report of every evaluation whose terminals leave the rails, for diagnosing a stopped run (never for sign-off) |
