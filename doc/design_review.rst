@@ -296,7 +296,7 @@ plan was read. Findings 25 to 27 concern the capture and are not mended yet.
        0.125 fC at ss_hot, 0.045 fC at ss_cold and 0.568 fC at ff_cold, with a spread of up to
        ten times when the folds start 50 mV higher. Its floor over numerical variants is a make
        target that has not been run to its end. Beside the long runs in CI the deck slowed them
-       about 1.45 times, so it runs outside CI.
+       about 1.35 to 1.4 times, so it runs outside CI.
      - ``make channel-window-coupling`` and ``make channel-coupling-floor`` (design runs of
        2026-12-23, deck as committed in 33a62fd); not in CI, pending row ``counter_coupling``
    * - 29

@@ -342,8 +342,8 @@ Coupling estimate depends on the level at which a fold starts (open)
 Coupling deck beside the long runs slowed CI
    In the fresh-clone CI run of commit 33a62fd the channel bench ran the coupling deck beside
    each corner's long run, eight runs on eight cores after the packet bench. The long runs went
-   about 1.45 times slower than with four runs (the tt run's first stop came 23 minutes in,
-   against 16 in the CI run of commit c1d77a0), which would take CI past its 120 minutes. The
+   about 1.35 to 1.4 times slower than with four runs (the tt run's first stop came 23 minutes in,
+   against 17 in the CI run of commit c1d77a0), which would take CI past its 120 minutes. The
    deck now runs outside CI, in the window_coupling case (make channel-window-coupling).
 
 Long run gave no count above the residue curve

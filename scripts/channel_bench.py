@@ -201,7 +201,7 @@ CASES = {
 }
 # cases that also run the two-copy coupling deck, on a core of its own
 # The window case leaves it out: beside the four corners' long runs it slowed CI's channel phase by
-# about 1.45 times, past CI's time.
+# about 1.35 to 1.4 times, past CI's time.
 COUPLING_CASES = ("window_coupling",)
 CLOCK_PERIOD = 50e-9
 

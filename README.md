@@ -64,7 +64,7 @@ The clean-supply run, the restart check and other inputs are make targets outsid
 
 The counter coupling is measured on one time grid by the two-copy deck (`benches/coupling.sp`, `scripts/coupling.py`). It holds two whole channels, one with VDDD and VSS through the package path and one on a clean logic supply, each with its own references, detector and ADC, fed the same input and clocks. A fast bench clock takes the logic through its reset and settle cycles, then at 20 MHz the deck runs the base capture with its handshake, four quiet clock periods and eight folds, which toggle one to four counter bits. The folds are placed by charge pulses 100 ns apart: the first lifts the output 0.15 V times the corner's Cf from its reset level, to about 0.71 V where the long run folds, and each later one is the corner's packet, so every fold starts from the same level. The difference of the two integrator outputs, read 3 ns before each rising clock edge, gives each kind of event its charge: the base readout, a fold as a fixed part plus a part per toggled bit (least squares over the eight folds), a clock period of the INTEGRATE synchroniser and the capture copy. coupling_fc is their sum over the events of the corner's 2 pC window, an estimate by superposition.
 
-`make channel-window-coupling CORNER=tt` (or another corner) runs the deck beside the window's long run, on a core of its own, with Cf and the packet from the bench's spare run and the long run's count and clock periods, and `make channel-coupling` runs the deck alone with the values of tt. The deck is not in CI. Beside the four corners' long runs it slowed them by about 1.45 times in the fresh-clone CI run of commit 33a62fd (the tt long run reached its first stop after 23 minutes against 16 in the CI run of c1d77a0), which would take CI past its 120 minutes, so the row stays listed and its figures come from design runs. The deck runs gear at reltol 1e-4: at 1e-3 the fixed part of a fold scattered by 0.03 to 0.07 fC between folds that toggle the same bits, the Newton tolerance on the output, and read 2.376 fC at tt.
+`make channel-window-coupling CORNER=tt` (or another corner) runs the deck beside the window's long run, on a core of its own, with Cf and the packet from the bench's spare run and the long run's count and clock periods, and `make channel-coupling` runs the deck alone with the values of tt. The deck is not in CI. Beside the four corners' long runs it slowed them by about 1.35 to 1.4 times in the fresh-clone CI run of commit 33a62fd (the tt long run reached its first stop after 23 minutes against 17 in the CI run of c1d77a0), which would take CI past its 120 minutes, so the row stays listed and its figures come from design runs. The deck runs gear at reltol 1e-4: at 1e-3 the fixed part of a fold scattered by 0.03 to 0.07 fC between folds that toggle the same bits, the Newton tolerance on the output, and read 2.376 fC at tt.
 
 | corner (design runs of 2026-12-23, deck as committed in 33a62fd) | fold, fixed | fold, per bit | coupling_fc | CPU | timepoints |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The plan's target for one long run is 35 CPU-minutes (2,100 s). The runs above t
 
 The power bench takes 94 to 117 CPU-s at tt (2,813 timepoints), within its 10 CPU-minutes.
 
-CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). The fresh-clone CI run of commit c1d77a0 took 5,584 s in all: 5,229 s for the specification's configuration and 352 s for the block configuration, with eight design runs beside it at low priority and two at normal priority. The packet bench ran first there, for about 20 minutes, and a long run then set the critical path at 55 to 70 minutes. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. With the coupling deck beside each long run, CI took longer than this session could wait, at about 1.45 times the long runs' pace, so the deck was taken out of CI again (fresh-clone CI run of commit 33a62fd, stopped unfinished).
+CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). The fresh-clone CI run of commit c1d77a0 took 5,584 s in all: 5,229 s for the specification's configuration and 352 s for the block configuration, with eight design runs beside it at low priority and two at normal priority. The packet bench ran first there, for about 20 minutes, and a long run then set the critical path at 55 to 70 minutes. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. With the coupling deck beside each long run, its long runs took about 1.35 to 1.4 times as long and CI took longer than this session could wait, so the deck was taken out of CI again (fresh-clone CI run of commit 33a62fd, stopped unfinished).
 
 The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
 
