@@ -73,7 +73,7 @@ The counter coupling is measured on one time grid by the two-copy deck (`benches
 | ss_cold, 73 folds | -0.00045 fC | -0.00008 fC | 0.045 fC | 3,945 s | 31,254 |
 | ff_cold, 89 folds | +0.00697 fC | -0.00030 fC | 0.568 fC | 4,056 s | 32,866 |
 
-The base readout, the clock periods and the capture copy stay below 0.0002 fC at every corner, so the folds carry the figure. The fresh-clone CI run of commit 33a62fd, which ran the deck beside the long runs and was stopped unfinished, read the same 0.12488 fC at ss_hot, where its long run took 3,937 CPU-s against 3,105 in the CI run of commit c1d77a0 for the same 62,462 timepoints. The limit of 0.05 fC is met at tt and ss_cold and missed at ss_hot and ff_cold, so the row stays listed.
+The base readout, the clock periods and the capture copy stay below 0.0002 fC at every corner, so the folds carry the figure. The fresh-clone CI run of commit 33a62fd, which ran the deck beside the long runs and was stopped unfinished, read the same 0.12488 fC at ss_hot and 0.04523 fC at ss_cold, and at ss_hot its long run took 3,937 CPU-s against 3,105 in the CI run of commit c1d77a0 for the same 62,462 timepoints. The limit of 0.05 fC is met at tt and ss_cold and missed at ss_hot and ff_cold, so the row stays listed.
 
 The figure is not yet a stable measurement. With the first pulse at 0.2 V times Cf, so that the folds start near 0.76 V, the same circuit read 0.473 fC at tt and 0.062 fC at ff_cold, and the fold-to-fold charge drifts within a run by more than the toggled bits explain (0.0012 to 0.0127 fC at ff_cold). Its numerical floor, the spread over the deck at half the maximum step, at reltol 1e-5 and with the copies' supplies swapped (`make channel-coupling-floor`), has not been run to its end: the three variants started at tt in the design runs above had not finished when CI took the machine.
 
