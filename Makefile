@@ -69,11 +69,21 @@ channel-clean: all
 	signoff sim signoff/blocks.toml channel_clean --corner tt --out build/run/channel_clean
 
 # sign-off of every configuration, then the open items
+# The block configuration starts once the channel bench's long runs have started, since those
+# leave half the cores idle for most of an hour.
 check: all test
-	@for config in signoff/boostfold.toml signoff/blocks.toml; do \
-	  began=$$(date +%s); signoff run $$config; status=$$?; \
-	  echo "check: $$config took $$(( $$(date +%s) - began )) s"; [ $$status -eq 0 ] || exit $$status; \
-	done
+	@rm -rf build/signoff/boostfold build/signoff/blocks
+	@began=$$(date +%s); \
+	signoff run signoff/boostfold.toml & spec=$$!; \
+	while kill -0 $$spec 2>/dev/null && ! ls -d build/signoff/boostfold/spec/channel/* >/dev/null 2>&1; do sleep 10; done; \
+	blocks_began=$$(date +%s); \
+	signoff run signoff/blocks.toml > build/check_blocks.log 2>&1 & blocks=$$!; \
+	wait $$spec; spec_status=$$?; \
+	echo "check: signoff/boostfold.toml took $$(( $$(date +%s) - began )) s"; \
+	wait $$blocks; blocks_status=$$?; \
+	cat build/check_blocks.log; \
+	echo "check: signoff/blocks.toml took $$(( $$(date +%s) - blocks_began )) s, from $$(( blocks_began - began )) s into the check"; \
+	[ $$spec_status -eq 0 ] && [ $$blocks_status -eq 0 ]
 	@echo "signoff/pending:"; cat signoff/pending
 
 # reset test in Icarus, on the RTL and on the synthesised netlist

@@ -1,9 +1,10 @@
 * capture during a fold at 50 nA
 .include ../spice/core.spice
 .include phase_gen_reset_state.spice
+.include adc.spice
 
-.param i_in=50n i_leak=1n t_kick=500n q_kick=6f i_kick=2u t_request=520n t_reference=850n t_held=200n
-.param t_stop=1.1u
+.param i_in=50n i_leak=1n t_kick=500n q_kick=6f i_kick=2u t_request=520n t_reference=850n t_held=210n
+.param t_sample=100n t_convert=100n t_stop=1.1u
 .csparam vmid={vdd/2}
 
 * supplies, references and bias
@@ -23,10 +24,25 @@ vrst rst_src 0 pwl(0 {vdd} 300n {vdd} 300.2n 0)
 rrst rst_src rst 200
 
 * request the near-fold capture, then the reference far from any fold
+* Each hold ends 10 ns after its acknowledge. The reference's residue still recovers from the
+* release of the first hold and moves by about 0.07 fC for every 10 ns taken from the gap.
 vhreq hreq_src 0 pwl(0 0
 + {t_request} 0 {t_request+0.2n} {vdd} {t_request+t_held} {vdd} {t_request+t_held+0.2n} 0
 + {t_reference} 0 {t_reference+0.2n} {vdd} {t_reference+t_held} {vdd} {t_reference+t_held+0.2n} 0)
 rhreq hreq_src hold_req 200
+
+* ask the ADC for a sample two clock periods into each hold, acknowledged t_convert later
+vreq sample_req 0 pwl(0 0
++ {t_request+t_sample} 0 {t_request+t_sample+0.2n} {vdd} {t_request+t_held} {vdd} {t_request+t_held+0.2n} 0
++ {t_reference+t_sample} 0 {t_reference+t_sample+0.2n} {vdd} {t_reference+t_held} {vdd} {t_reference+t_held+0.2n} 0)
+vack sample_ack 0 pwl(0 0
++ {t_request+t_sample+t_convert} 0 {t_request+t_sample+t_convert+0.2n} {vdd}
++ {t_request+t_held+t_convert} {vdd} {t_request+t_held+t_convert+0.2n} 0
++ {t_reference+t_sample+t_convert} 0 {t_reference+t_sample+t_convert+0.2n} {vdd}
++ {t_reference+t_held+t_convert} {vdd} {t_reference+t_held+t_convert+0.2n} 0)
+
+* set the ADC's previous sample, 0.9 V before the near-fold capture and 0.4 V before the reference
+vprevious previous_sample 0 pwl(0 0.9 {t_reference-50n} 0.9 {t_reference-49n} 0.4)
 
 * integrator, comparator, phase generator and residue buffer
 xcore vdda vss vref vpre sum out ib_ota rst phi1 phi2 core
@@ -34,14 +50,16 @@ xcmp vdda vss out vrc cmp ib_cmp comparator
 xphase vdda vss cmp hold_req rst ib_tim phi1 phi2 fold hold capture bypass phase_gen
 xresidue vdda vss out hold bypass ib_res res residue_buffer
 
-* load the outputs like the ADC and the logic
-cadc res 0 2p
+* connect the ADC's 2 pF from the request to the acknowledge
+xadc res sample_req sample_ack previous_sample adc_sampler vmid={vdd/2}
+
+* load the outputs like the logic
 ccapture capture 0 20f
 cfold fold 0 10f
 
 .option maxord=1
 .tran 1n {t_stop}
-.save v(out) v(res) v(phi2) v(hold) v(capture) v(hold_req)
+.save v(out) v(res) v(phi2) v(hold) v(capture) v(hold_req) v(sample_ack)
 
 .control
 set num_threads=1
@@ -82,15 +100,13 @@ echo "capture_edges = $&capture_edges"
 echo "capture_before_hold = $&capture_before_hold"
 echo "folds_between = $&folds_between"
 
-* take the output at each hold edge and RES just before hold falls
-meas tran t_release1 when v(hold)=$&vmid fall=1
-meas tran t_release2 when v(hold)=$&vmid fall=2
-let t_read1 = t_release1 - 5n
-let t_read2 = t_release2 - 5n
+* take the output at each hold edge and RES at each acknowledge
+meas tran t_ack1 when v(sample_ack)=$&vmid rise=1
+meas tran t_ack2 when v(sample_ack)=$&vmid rise=2
 meas tran out1 find v(out) at=$&t_hold1
 meas tran out2 find v(out) at=$&t_hold2
-meas tran res1 find v(res) at=$&t_read1
-meas tran res2 find v(res) at=$&t_read2
+meas tran res1 find v(res) at=$&t_ack1
+meas tran res2 find v(res) at=$&t_ack2
 
 * charge gain from the ramp between the captures
 meas tran ramp_start find v(out) at=650n

@@ -1,11 +1,12 @@
 * two consecutive windows with different residues
 .include ../spice/core.spice
 .include phase_gen_reset_state.spice
+.include adc.spice
 
 .param i_leak=1n q_known=8f t_known=400n i_packet=0.5u t_packet=500n t_packet_end=1.2u
-.param i_window=0.2u q_first=52f q_second=30f t_held=150n
-.param t_reset1=1.22u t_base1=1.77u t_charge1=1.94u t_end1=2.5u
-.param t_reset2=2.67u t_base2=3.22u t_charge2=3.39u t_end2=3.84u t_stop=4.02u
+.param i_window=0.2u q_first=52f q_second=30f t_held=250n t_sample=100n t_convert=100n
+.param t_reset1=1.22u t_base1=1.77u t_charge1=2.04u t_end1=2.5u
+.param t_reset2=2.77u t_base2=3.32u t_charge2=3.59u t_end2=3.94u t_stop=4.22u
 .csparam vmid={vdd/2}
 
 * supplies, references and bias
@@ -40,20 +41,42 @@ vhreq hreq_src 0 pwl(0 0
 + {t_end2} 0 {t_end2+0.2n} {vdd} {t_end2+t_held} {vdd} {t_end2+t_held+0.2n} 0)
 rhreq hreq_src hold_req 200
 
+* ask the ADC for a sample two clock periods into each hold, acknowledged t_convert later
+vreq sample_req 0 pwl(0 0
++ {t_base1+t_sample} 0 {t_base1+t_sample+0.2n} {vdd} {t_base1+t_held} {vdd} {t_base1+t_held+0.2n} 0
++ {t_end1+t_sample} 0 {t_end1+t_sample+0.2n} {vdd} {t_end1+t_held} {vdd} {t_end1+t_held+0.2n} 0
++ {t_base2+t_sample} 0 {t_base2+t_sample+0.2n} {vdd} {t_base2+t_held} {vdd} {t_base2+t_held+0.2n} 0
++ {t_end2+t_sample} 0 {t_end2+t_sample+0.2n} {vdd} {t_end2+t_held} {vdd} {t_end2+t_held+0.2n} 0)
+vack sample_ack 0 pwl(0 0
++ {t_base1+t_sample+t_convert} 0 {t_base1+t_sample+t_convert+0.2n} {vdd}
++ {t_base1+t_held+t_convert} {vdd} {t_base1+t_held+t_convert+0.2n} 0
++ {t_end1+t_sample+t_convert} 0 {t_end1+t_sample+t_convert+0.2n} {vdd}
++ {t_end1+t_held+t_convert} {vdd} {t_end1+t_held+t_convert+0.2n} 0
++ {t_base2+t_sample+t_convert} 0 {t_base2+t_sample+t_convert+0.2n} {vdd}
++ {t_base2+t_held+t_convert} {vdd} {t_base2+t_held+t_convert+0.2n} 0
++ {t_end2+t_sample+t_convert} 0 {t_end2+t_sample+t_convert+0.2n} {vdd}
++ {t_end2+t_held+t_convert} {vdd} {t_end2+t_held+t_convert+0.2n} 0)
+
+* set the ADC's previous sample, 0.9 V before each base capture and 0.4 V before each end capture
+vprevious previous_sample 0 pwl(0 0.9 {t_end1-50n} 0.9 {t_end1-49n} 0.4
++ {t_base2-50n} 0.4 {t_base2-49n} 0.9 {t_end2-50n} 0.9 {t_end2-49n} 0.4)
+
 * integrator, comparator, phase generator and residue buffer
 xcore vdda vss vref vpre sum out ib_ota rst phi1 phi2 core
 xcmp vdda vss out vrc cmp ib_cmp comparator
 xphase vdda vss cmp hold_req rst ib_tim phi1 phi2 fold hold capture bypass phase_gen
 xresidue vdda vss out hold bypass ib_res res residue_buffer
 
-* load the outputs like the ADC and the logic
-cadc res 0 2p
+* connect the ADC's 2 pF from the request to the acknowledge
+xadc res sample_req sample_ack previous_sample adc_sampler vmid={vdd/2}
+
+* load the outputs like the logic
 ccapture capture 0 20f
 cfold fold 0 10f
 
 .option maxord=1
 .tran 1n {t_stop}
-.save v(out) v(res) v(fold) v(hold) v(capture)
+.save v(out) v(res) v(fold) v(hold) v(capture) v(sample_ack)
 
 .control
 set num_threads=1
@@ -83,7 +106,7 @@ let capture_edges = mean(capture_rise) * length(later)
 echo "capture_edges = $&capture_edges"
 echo "capture_before_hold = $&capture_before_hold"
 
-* count the folds between the captures of each window and read RES just before each hold falls
+* count the folds between the captures of each window and read RES at each acknowledge
 meas tran t_hold1 when v(hold)=$&vmid rise=1
 meas tran t_hold2 when v(hold)=$&vmid rise=2
 meas tran t_hold3 when v(hold)=$&vmid rise=3
@@ -92,18 +115,14 @@ let window1_folds = mean(fold_fall * (later gt t_hold1) * (later lt t_hold2)) * 
 let window2_folds = mean(fold_fall * (later gt t_hold3) * (later lt t_hold4)) * length(later)
 echo "window1_folds = $&window1_folds"
 echo "window2_folds = $&window2_folds"
-meas tran t_release1 when v(hold)=$&vmid fall=1
-meas tran t_release2 when v(hold)=$&vmid fall=2
-meas tran t_release3 when v(hold)=$&vmid fall=3
-meas tran t_release4 when v(hold)=$&vmid fall=4
-let t_read1 = t_release1 - 5n
-let t_read2 = t_release2 - 5n
-let t_read3 = t_release3 - 5n
-let t_read4 = t_release4 - 5n
-meas tran res1 find v(res) at=$&t_read1
-meas tran res2 find v(res) at=$&t_read2
-meas tran res3 find v(res) at=$&t_read3
-meas tran res4 find v(res) at=$&t_read4
+meas tran t_ack1 when v(sample_ack)=$&vmid rise=1
+meas tran t_ack2 when v(sample_ack)=$&vmid rise=2
+meas tran t_ack3 when v(sample_ack)=$&vmid rise=3
+meas tran t_ack4 when v(sample_ack)=$&vmid rise=4
+meas tran res1 find v(res) at=$&t_ack1
+meas tran res2 find v(res) at=$&t_ack2
+meas tran res3 find v(res) at=$&t_ack3
+meas tran res4 find v(res) at=$&t_ack4
 
 * keep the readings across the plot change
 set res1_v = "$&res1"

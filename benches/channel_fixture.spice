@@ -33,8 +33,8 @@ ibias vdda ibias 5u
 * detector: 2 pF, 1 nA leakage, 2 pC at 0.5 uA
 cdet in 0 2p
 ileak in 0 1n
-* The input current, the clock, RST_N and INTEGRATE are in each run's source file, which
-* scripts/channel_bench.py writes for the time at which the run starts.
+* The input current, the clock, RST_N, INTEGRATE and the ADC's previous sample are in each run's
+* source file, which scripts/channel_bench.py writes for the time at which the run starts.
 
 * clock, reset and window through 50 Ohm
 * Edges of 0.1 ns keep the standard cells' first Newton iterates bounded; with 1 ns edges a chain
@@ -46,8 +46,7 @@ cpad_rst rst_n 0 0.2p
 rint int_src integrate 50
 cpad_int integrate 0 0.2p
 
-* ADC: 2 pF sampling capacitor, acknowledges about 100 ns after a request
-cadc res 0 2p
+* ADC: acknowledges about 100 ns after a request
 * Both behavioural sources are smooth, since a step in a B source stops the transient.
 back_rc ack_rc 0 v = {vddd} / (1 + exp(-(v(sample_req) - {vddd/2}) * 40))
 rack_rc ack_rc ack_slow 100k
@@ -55,6 +54,12 @@ cack_rc ack_slow 0 1p
 back ack_src 0 v = {vddd} / (1 + exp(-(v(ack_slow) - {vddd/2}) * 40))
 rack ack_src sample_ack 1k
 cpad_ack sample_ack 0 0.2p
+
+* connect the ADC's 2 pF from SAMPLE_REQ to SAMPLE_ACK
+* The capacitor comes in at another channel's sample (previous_sample), which the run's source
+* file steps from 0.9 V before the base capture to 0.4 V before the end capture.
+.include adc.spice
+xadc res sample_req sample_ack previous_sample adc_sampler vmid={vddd/2}
 
 xchan in vref vrc vpre ibias vdda vddd vss clk rst_n integrate sample_ack
 + sample_req c0 c1 c2 c3 c4 c5 c6 c7 overflow overload data_valid res channel

@@ -96,21 +96,27 @@ ileak2 in2 0 1n
 ifirst2 in2 0 pulse(0 {q_first / t_pulse} {t_fold} 0.2n 0.2n {t_pulse - 0.2n} 1)
 ifold2 in2 0 pulse(0 {q_fold / t_pulse} {t_fold + t_fold_period} 0.2n 0.2n {t_pulse - 0.2n} {t_fold_period} {n_fold - 1})
 
-* ADC of each copy: 2 pF sampling capacitor, acknowledges about 100 ns after a request
-cadc1 res1 0 2p
+* ADC of each copy: acknowledges about 100 ns after a request
 back_rc1 ack_rc1 0 v = {vddd} / (1 + exp(-(v(sample_req1) - {vddd/2}) * 40))
 rack_rc1 ack_rc1 ack_slow1 100k
 cack_rc1 ack_slow1 0 1p
 back1 ack_src1 0 v = {vddd} / (1 + exp(-(v(ack_slow1) - {vddd/2}) * 40))
 rack1 ack_src1 sample_ack1 1k
 cpad_ack1 sample_ack1 0 0.2p
-cadc2 res2 0 2p
 back_rc2 ack_rc2 0 v = {vddd} / (1 + exp(-(v(sample_req2) - {vddd/2}) * 40))
 rack_rc2 ack_rc2 ack_slow2 100k
 cack_rc2 ack_slow2 0 1p
 back2 ack_src2 0 v = {vddd} / (1 + exp(-(v(ack_slow2) - {vddd/2}) * 40))
 rack2 ack_src2 sample_ack2 1k
 cpad_ack2 sample_ack2 0 0.2p
+
+* connect each copy's ADC capacitor from SAMPLE_REQ to SAMPLE_ACK
+* Both capacitors start from the same previous sample, so the two copies see the same step at the
+* base capture.
+.include adc.spice
+vprevious previous_sample 0 0.9
+xadc1 res1 sample_req1 sample_ack1 previous_sample adc_sampler vmid={vddd/2}
+xadc2 res2 sample_req2 sample_ack2 previous_sample adc_sampler vmid={vddd/2}
 
 * channels
 xchan1 in1 vref1 vrc1 vpre1 ibias1 vdda vddd1 vss1 clk1 rst_n1 integrate1 sample_ack1

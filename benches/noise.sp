@@ -1,5 +1,6 @@
 * ENC estimate of the integrator and residue path
 .include ../spice/core.spice
+.include adc.spice
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -30,9 +31,9 @@ iq vss sum dc 0 ac 1
 xcore vdda vss vref vpre sum out ib_ota low high low core
 lpath out sum 1e12
 
-* residue path tracking into the ADC sampling capacitor
+* residue path tracking into the ADC, its capacitor connected as while it samples
 xres vdda vss out low low ib_res res residue_buffer
-cadc res vss 2p
+xadc res high low vss adc_sampler vmid={vdd/2}
 
 .control
 echo "noise: operating point"

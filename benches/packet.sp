@@ -1,6 +1,7 @@
 * fold packet over Cf at 0.5 uA, mid-span
 .include ../spice/core.spice
 .include phase_gen_reset_state.spice
+.include adc.spice
 
 .param i_in=0.5u i_leak=1n q_known=10f t_known=500n t_fold=800n t_stop=1.75u
 
@@ -26,7 +27,9 @@ xcmp vdda vss out vrc cmp ib_cmp comparator
 xphase vdda vss cmp hold_req rst ib_tim phi1 phi2 fold hold capture bypass phase_gen
 xresidue vdda vss out hold bypass ib_res res residue_buffer
 ccapture capture 0 20f
-cadc res 0 2p
+
+* no capture is asked for, so the ADC's capacitor stays off RES
+xadc res vss vss vss adc_sampler vmid={vdd/2}
 
 * Second-order gear stopped with 'timestep too small' in some mismatch samples while folding,
 * so the packet runs with backward Euler.

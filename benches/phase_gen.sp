@@ -146,10 +146,10 @@ let phi2_step = (v(phi2)[1,points-1] gt half) - (v(phi2)[0,points-2] gt half)
 let hold_step = (v(hold)[1,points-1] gt half) - (v(hold)[0,points-2] gt half)
 let bypass_step = (v(bypass)[1,points-1] gt half) - (v(bypass)[0,points-2] gt half)
 let counted = later_time gt 20n
-let phi2_rises = mean((phi2_step gt 0.5)*counted)*length(counted)
-let hold_rises = mean((hold_step gt 0.5)*counted)*length(counted)
-let bypass_rises = mean((bypass_step gt 0.5)*counted)*length(counted)
-let bypass_falls = mean((bypass_step lt -0.5)*counted)*length(counted)
+let phi2_rises = floor(mean((phi2_step gt 0.5)*counted)*length(counted) + 0.5)
+let hold_rises = floor(mean((hold_step gt 0.5)*counted)*length(counted) + 0.5)
+let bypass_rises = floor(mean((bypass_step gt 0.5)*counted)*length(counted) + 0.5)
+let bypass_falls = floor(mean((bypass_step lt -0.5)*counted)*length(counted) + 0.5)
 echo "counted $&phi2_rises folds, $&bypass_falls bypass pulses and $&hold_rises captures"
 
 * find the shortest phi2 of the run
@@ -223,14 +223,18 @@ end
 echo "hold_per_request_min = $&hold_per_request_min"
 echo "hold_per_request_max = $&hold_per_request_max"
 
-* count the folds that start while hold is high
-let folds_in_hold = mean((phi2_step gt 0.5)*(v(hold)[1,points-1] gt half))*length(counted)
-echo "folds_in_hold = $&folds_in_hold"
+* count the holds that open while a fold or its bypass tail is still running
+let busy = (v(phi2)[1,points-1] gt half) + (v(bypass)[1,points-1] gt half)
+let folds_at_hold = mean((hold_step gt 0.5)*(busy gt 0.5)*counted)*length(counted)
+echo "folds_at_hold = $&folds_at_hold"
 
 * measure from the last bypass fall to each hold rise, and from hold to capture
 echo "measuring the settling and the capture edge of each capture"
 let hold_settle_min_ns = 1e3
 let capture_lag_max_ns = 0
+let capture_fold_margin_ns = 1e3
+let fold_step = (v(fold)[1,points-1] gt half) - (v(fold)[0,points-2] gt half)
+let fold_ends = fold_step lt -0.5
 let hold_index = 1
 while hold_index <= hold_rises
   meas tran hold_rise when v(hold)=$&half rise=$&hold_index td=20n
@@ -248,6 +252,17 @@ while hold_index <= hold_rises
   meas tran capture_rise when v(capture)=$&half rise=1 td=$&hold_rise
   let capture_delay_ns = (capture_rise - hold_rise)*1e9
   echo "capture_delay_ns = $&capture_delay_ns"
+
+  * keep the counter's edges clear of the capture edge on both sides
+  let end_after = vecmin(later_time + 1*(1 - fold_ends) + 1*(later_time lt capture_rise))
+  let end_before = vecmax(later_time*fold_ends*(later_time lt capture_rise))
+  let margin_ns = (end_after - capture_rise)*1e9
+  if (capture_rise - end_before)*1e9 < margin_ns
+    let margin_ns = (capture_rise - end_before)*1e9
+  end
+  if margin_ns < capture_fold_margin_ns
+    let capture_fold_margin_ns = margin_ns
+  end
   meas tran hold_fall when v(hold)=$&half fall=1 td=$&hold_rise
   meas tran capture_fall when v(capture)=$&half fall=1 td=$&capture_rise
   let capture_lag_ns = (capture_fall - hold_fall)*1e9
@@ -258,6 +273,7 @@ while hold_index <= hold_rises
 end
 echo "hold_settle_min_ns = $&hold_settle_min_ns"
 echo "capture_lag_max_ns = $&capture_lag_max_ns"
+echo "capture_fold_margin_ns = $&capture_fold_margin_ns"
 
 * average the supply with no fold and no request
 echo "measuring the static current"
@@ -265,12 +281,12 @@ meas tran supply avg i(vdda) from=300n to=390n
 let pg_supply_ua = -supply*1e6
 echo "pg_supply_ua = $&pg_supply_ua"
 
-* time the fold that waited for the last capture
-echo "measuring the trigger served after the capture"
-meas tran served_hold_fall when v(hold)=$&half fall=1 td=2590n
-meas tran served_phi1_fall when v(phi1)=$&half fall=1 td=2590n
-let served_after_hold_ns = (served_phi1_fall - served_hold_fall)*1e9
-echo "served_after_hold_ns = $&served_after_hold_ns"
+* time the trigger that waited for the hold edge under overload
+echo "measuring the trigger served after the hold edge"
+meas tran release_hold when v(hold)=$&half rise=1 td=500n
+meas tran release_phi1 when v(phi1)=$&half fall=1 td=$&release_hold
+let trigger_release_ns = (release_phi1 - release_hold)*1e9
+echo "trigger_release_ns = $&trigger_release_ns"
 
 * reset in the middle of a fold with trig held high
 echo "measuring the reset during a fold"

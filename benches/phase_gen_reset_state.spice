@@ -28,6 +28,7 @@
 .nodeset v(xphase.hold_b)={vdd}
 .nodeset v(xphase.hold_b_stack_n)={vdd}
 .nodeset v(xphase.hold_b_stack_p)={vdd}
+.nodeset v(xphase.hold_late_b)={vdd}
 .nodeset v(xphase.phi1_b)=0
 .nodeset v(xphase.phi1_late)={vdd}
 .nodeset v(xphase.phi1_late_b)=0

@@ -1,6 +1,7 @@
 * boostfold channel idle, static power by supply branch
 .include ../build/logic/fold_logic.spice
 .include ../spice/core.spice
+.include adc.spice
 
 * split VDDA by block
 * Each analog block draws VDDA from its own source of the same voltage, so that its current can be
@@ -43,7 +44,9 @@ vint int_src 0 0
 rint int_src integrate 50
 vack ack_src 0 0
 rack ack_src sample_ack 1k
-cadc res 0 2p
+
+* INTEGRATE stays low, so SAMPLE_REQ never comes and the ADC's capacitor stays off RES
+xadc res sample_req sample_ack 0 adc_sampler vmid={vddd/2}
 
 * bias the blocks
 * The bias branch also carries the reference currents that the bias sends into the other blocks,

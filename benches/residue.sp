@@ -14,18 +14,19 @@ vin src 0 dc 0.55 ac 1 pwl(0 0.55 1.2u 0.55 1.6u 0.70 1.7u 0.70 1.702u 0.45
 + 5.4u 0.675 5.41u 0.425 6u 0.425 6.002u 0.675 7u 0.675 7.01u 0.425 10.4u 0.425)
 rin src in 3k
 
-* hold from 1.0 to 2.0 us while the input ramps and folds, then for the three bypass cases
+* Hold from 1.0 to 2.0 us while the input ramps and folds, then for the three bypass cases. The
+* two bypassed cases hold 2 ns after the bypass opens, the shortest wait that phase_gen allows.
 vhold hsrc 0 dc 0 pwl(0 0 1u 0 1.0005u {vdd} 2u {vdd} 2.0005u 0
-+ 5.46u 0 5.4605u {vdd} 5.9u {vdd} 5.9005u 0
++ 5.438u 0 5.4385u {vdd} 5.9u {vdd} 5.9005u 0
 + 8.5u 0 8.5005u {vdd} 9u {vdd} 9.0005u 0
-+ 9.56u 0 9.5605u {vdd} 10u {vdd} 10.0005u 0)
++ 9.538u 0 9.5385u {vdd} 10u {vdd} 10.0005u 0)
 rhold hsrc hold 500
 
 * Raise bypass for the fold while holding (1.7 us), for the fast step at 5.4 us and
 * alone with the input still (9.5 us). The step at 7 us gets no bypass and a long wait.
 vbypass bsrc 0 dc 0 pwl(0 0 1.7u 0 1.7005u {vdd} 1.73u {vdd} 1.7305u 0
-+ 5.4u 0 5.4005u {vdd} 5.43u {vdd} 5.4305u 0
-+ 9.5u 0 9.5005u {vdd} 9.53u {vdd} 9.5305u 0)
++ 5.4u 0 5.4005u {vdd} 5.4355u {vdd} 5.436u 0
++ 9.5u 0 9.5005u {vdd} 9.5355u {vdd} 9.536u 0)
 rbypass bsrc bypass 500
 
 * load res with the ADC sampling capacitor

@@ -1,4 +1,5 @@
 * residue path transfer curve, tracking
+.include adc.spice
 
 vdda vdda 0 {vdd}
 vss vss 0 0
@@ -16,7 +17,9 @@ rhold hold_src hold 200
 vbypass bypass_src 0 0
 rbypass bypass_src bypass 200
 xresidue vdda vss in hold bypass ib_res res residue_buffer
-cadc res 0 2p
+
+* no capture is asked for, and the DC sweep does not see the ADC's capacitor anyway
+xadc res vss vss vss adc_sampler vmid={vdd/2}
 
 .dc vin 0.35 0.80 0.005
 .save v(res) v(in)

@@ -1,5 +1,6 @@
 * VDDA ripple in the double-sampled residue
 .include ../spice/core.spice
+.include adc.spice
 
 * One integrator and residue path with its own bias, references and detector. The
 * detector leakage of 1 nA ramps the output by about 0.13 V over the run, with no fold.
@@ -22,7 +23,6 @@ idet sum vss 1n
 itest sum vss pulse(0 50n 1.5u 10n 10n 90n 1)
 xcore vdda vss vref vpre sum out ib_ota rst phi1 phi2 core
 xres vdda vss out hold phi2 ib_res res residue_buffer
-cadc res vss 2p
 .ends slice
 
 * Ripple of 10 mV at 1 MHz, at 0 and 90 degrees when the end capture starts (13.5 us).
@@ -41,22 +41,34 @@ vphi2 phi2_src 0 0
 * base capture at 3 us, held for the ADC until 4 us, end capture 10.5 periods later
 vhold hold_src 0 pwl(0 0 3u 0 3.0005u {vdd} 4u {vdd} 4.0005u 0 13.5u 0 13.5005u {vdd})
 
+* ask the ADC for a sample 100 ns into each hold, acknowledged 100 ns later
+vreq sample_req 0 pwl(0 0 3.1u 0 3.1005u {vdd} 4u {vdd} 4.0005u 0 13.6u 0 13.6005u {vdd})
+vack sample_ack 0 pwl(0 0 3.2u 0 3.2005u {vdd} 4.1u {vdd} 4.1005u 0 13.7u 0 13.7005u {vdd})
+
+* set the ADC's previous sample, 0.9 V before the base capture and 0.4 V before the end capture
+vprevious previous_sample 0 pwl(0 0.9 8u 0.9 8.001u 0.4)
+
 x0 vdda_0 vss rst_src phi1_src phi2_src hold_src out_0 res_0 slice
 x90 vdda_90 vss rst_src phi1_src phi2_src hold_src out_90 res_90 slice
 xref vdda_ref vss rst_src phi1_src phi2_src hold_src out_ref res_ref slice
+
+* connect each slice's own ADC capacitor from the request to the acknowledge
+xadc_0 res_0 sample_req sample_ack previous_sample adc_sampler vmid={vdd/2}
+xadc_90 res_90 sample_req sample_ack previous_sample adc_sampler vmid={vdd/2}
+xadc_ref res_ref sample_req sample_ack previous_sample adc_sampler vmid={vdd/2}
 
 .control
 save out_0 res_0 out_90 res_90 out_ref res_ref
 echo "ripple: transient of three slices"
 tran 2n 14.05u
 
-* read res 500 ns after each hold edge, as the ADC would
-meas tran res_0_base find v(res_0) at=3.5u
-meas tran res_0_end find v(res_0) at=14u
-meas tran res_90_base find v(res_90) at=3.5u
-meas tran res_90_end find v(res_90) at=14u
-meas tran res_ref_base find v(res_ref) at=3.5u
-meas tran res_ref_end find v(res_ref) at=14u
+* read res at each acknowledge, as the ADC does
+meas tran res_0_base find v(res_0) at=3.2u
+meas tran res_0_end find v(res_0) at=13.7u
+meas tran res_90_base find v(res_90) at=3.2u
+meas tran res_90_end find v(res_90) at=13.7u
+meas tran res_ref_base find v(res_ref) at=3.2u
+meas tran res_ref_end find v(res_ref) at=13.7u
 
 * take the integrator outputs at the hold edges
 meas tran out_0_base find v(out_0) at=3u

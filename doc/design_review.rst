@@ -108,7 +108,7 @@ Cases of the second review
      - A capture soon after a fold holds a residue that still lags by up to half a packet,
        because the 60 ns filter has not settled, and nothing cancels it since each window starts
        from a fresh reset.
-     - The residue buffer bypasses its filter resistor from phi2 until about 19 ns after it
+     - The residue buffer bypasses its filter resistor from phi2 until about 15 ns after it
        (finding 16).
      - residue bench, row ``residue_bypass_error``; capture_fold bench, row
        ``capture_after_fold`` (unmet, see finding 16)
@@ -189,12 +189,13 @@ diagnosed with copies of the channel deck. Numbers continue those of the first r
    * - 16
      - A capture soon after a fold holds a residue that lags the step through the 60 ns filter.
      - wrong readings at a capture under current
-     - phase_gen raises bypass from phi1 falling to about 19 ns after phi2, the residue buffer
-       shorts its filter resistor meanwhile, and hold comes 26 ns after bypass falls. The step
-       error is gone, but the filter's lag behind a ramp builds up again after the bypass, so a
-       capture 44 ns after a fold at 50 nA differs from one far from any fold by 1.43 fC (tt)
-       and 1.89 fC (ss_hot). Waiting three time constants would block folds for 170 ns, and a
-       bypass before every capture would give up the filter's noise limit, so this stays open.
+     - phase_gen raises bypass from phi1 falling to about 15 ns after phi2, the residue buffer
+       shorts its filter resistor meanwhile, and hold comes about 3 ns after bypass falls
+       (findings 26 and 27 moved it from 26 ns). The step error is gone, but the filter's lag
+       behind a ramp builds up again after the bypass, so a capture about 18 ns after a fold at
+       50 nA differs from one far from any fold by 1.9 to 3.2 fC. Waiting three time constants
+       would block folds for 170 ns, and a bypass before every capture would give up the
+       filter's noise limit, so this stays open.
      - residue bench, row ``residue_bypass_error``; capture_fold bench, row
        ``capture_after_fold`` (unmet, in ``signoff/pending``)
    * - 17
@@ -251,7 +252,7 @@ Findings of the review of the whole-channel work
 
 The whole-channel bench, the capture benches and the pending list were read, the tt window was
 run again, inputs that the project had not run were put through its own bench, and the revised
-plan was read. Findings 25 to 27 concern the capture and are not mended yet.
+plan was read.
 
 .. list-table::
    :header-rows: 1
@@ -266,23 +267,34 @@ plan was read. Findings 25 to 27 concern the capture and are not mended yet.
      - Every bench loads RES with a fixed 2 pF, while the chip's ADC connects its sampling
        capacitor at each request from the voltage of its previous sample.
      - residue error at every capture, unmeasured
-     - Not built yet: the benches are to switch the 2 pF in at the request from a preset
-       voltage and out at the acknowledge.
-     - not covered yet
+     - Every bench that loads RES connects the 2 pF through a switch from the request to the
+       acknowledge, from a previous sample that the bench sets (``benches/adc.spice``); the
+       whole-channel fixture steps it from 0.9 V before the base capture to 0.4 V before the end
+       capture.
+     - capture_flowing bench at every corner, row ``capture_kickback`` (two copies of the
+       residue buffer with the previous sample at 0.4 and 0.9 V against one preset to the held
+       voltage); the channel bench's count and reconstruction rows
    * - 26
      - Triggers stay blocked for the whole hold, so at 0.5 uA the output leaves the OTA's span
        and a false OVERLOAD follows.
      - wrong flags and residues whenever current flows at a capture
-     - Not built yet: triggers are to be held back only until a few ns after the hold edge.
-     - capture_flowing bench, rows ``capture_flowing_peak`` and ``capture_false_overload``
-       (unmet, in ``signoff/pending``)
+     - phase_gen holds a trigger back only from the request until about 1 ns after the hold edge,
+       and folds go on while the ADC converts the held residue.
+     - capture_flowing bench at every corner, rows ``capture_flowing_peak``,
+       ``capture_false_overload`` and ``capture_fold_drift``; phase_gen bench, rows
+       ``hold_between_folds``, ``capture_fold_margin`` and ``trigger_release``
    * - 27
      - Even with an early release, a waited trigger's excess outlasts the one fold exempt from
        OVERLOAD.
      - false OVERLOAD at legal current
-     - Not built yet: the OVERLOAD rule is to ignore as many folds after a capture as the worst
-       wait needs.
-     - the same capture bench rows
+     - The bypass tail is cut from 19 to about 15 ns and the wait from the bypass to hold from
+       24 to about 3 ns, so hold comes before the next trigger at 0.5 uA. A trigger that meets a
+       request waits at most from the request to the release, 3.3 to 5.2 ns by the phase_gen
+       bench's settle and release times, so 2.6 fC at most at 0.5 uA, which the first fold after
+       the capture catches up (5 fC). fold_logic exempts that one fold (``EXEMPT_FOLDS``, a
+       parameter).
+     - the same capture bench rows, with the end request timed 1.5 ns before a trigger; the
+       logic testbench's cases for one and two exempt folds
    * - 28
      - The coupling figure was the difference of two long runs whose time grids differ, of the
        size of its own numerical floor.

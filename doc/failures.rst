@@ -33,9 +33,11 @@ Held residue lagged a fold step
 Capture near a fold still reads the ramp lag differently (open)
    With current flowing, the held residue lags the output by the current times the filter's
    time constant. The bypass resets that lag at every fold, and it builds up again only over
-   about 50 ns, so at 50 nA a capture 44 ns after a fold differs from one far from any fold by
-   1.43 fC at tt and 1.89 fC at ss_hot (capture_fold bench, design runs of 2026-12-22). With
-   the input quiet at both captures, as in the 2 pC window, the lag is below 0.01 fC.
+   about 50 ns, so at 50 nA a capture 44 ns after a fold differed from one far from any fold by
+   1.43 fC at tt and 1.89 fC at ss_hot (capture_fold bench, design runs of 2026-12-22). Since the
+   hold now comes about 18 ns after a fold, the difference grew to 1.86 to 3.22 fC (design runs
+   of 2026-12-23). With the input quiet at both captures, as in the 2 pC window, the lag is
+   below 0.01 fC.
 
 RES supply rejection of only -25 dB
    The plain PMOS source of the output follower had too little output resistance, so it is
@@ -158,12 +160,23 @@ Operating point failed at ss_cold after the capture rework
    its logic levels with rst high and no request as nodesets (benches/phase_gen_reset_state.spice),
    and both benches then solve by dynamic gmin stepping.
 
-Output reaches the rail during a capture at 0.5 uA (open)
-   Triggers stay blocked from the request until hold falls (about 200 ns with the ADC
-   handshake), so at 0.5 uA the integrator output climbs to 1.16 V and the comparator is still
-   high after the served fold and the next one, which sets OVERLOAD (capture_flowing bench,
-   tt). Releasing the triggers at the capture edge would, by estimate, cut the climb to about 0.4 V above VRC but let
-   folds disturb RES while the ADC samples it, so the trade is still open.
+Output reaches the rail during a capture at 0.5 uA
+   Triggers stayed blocked from the request until hold fell (about 200 ns with the ADC
+   handshake), so at 0.5 uA the integrator output climbed to 1.07 to 1.29 V and the comparator
+   was still high after the served fold and the next one, which set OVERLOAD (capture_flowing
+   bench, every corner). Releasing the triggers at the capture edge would still have left them
+   waiting 17 to 37 ns after a fold. phase_gen now holds a trigger back only from the request
+   until about 1 ns after the hold edge (a long-L inverter from hold into the accept gate). The
+   bypass tail was cut from 19 to about 15 ns and the wait from the bypass to hold from 24 ns to
+   about 3 ns, so hold comes about 18 ns after phi2 falls, before the next trigger. The output
+   now peaks at 0.714 to 0.725 V with a request 1.5 ns before a trigger, and no fold after a
+   capture ends with the comparator high (capture_flowing bench, design runs of 2026-12-23).
+
+Bypass tail of 5 ns left 0.1 fC in the held residue
+   With a 5 ns bypass tail and the hold 2 ns after it, a fold step held 0.106 fC away from the
+   same step after a long wait (residue bench, tt). The bypassed filter settles with about
+   9 ns, not the few ns expected, so the tail is now about 15 ns and the residue bench bypasses
+   for 35.5 ns (phi2 plus the tail) and holds 2 ns after it, which reads 0.079 fC at tt.
 
 noise and ripple benches
 ------------------------
@@ -188,6 +201,20 @@ Flowing-current bench gave no value at ss_hot and ss_cold
    At 0.5 uA the output ran to the rail, so the held residue of the end capture lay above the
    swept residue curve, the measure that inverts it failed, and the run was void. The bench
    now prints the residue error of a capture only where its residue lies on the curve.
+
+ADC model pulled RES towards the previous sample
+   The first sampler model turned its preset switch off as its sampling switch turned on, and
+   the reverse at the acknowledge, so for a fraction of a nanosecond RES saw the previous sample
+   through both. RES at the acknowledge then read 0.5 to 0.6 mV away from the case with the
+   capacitor preset to the held voltage at tt, though RES had settled within 10 uV before the
+   acknowledge. The sampler now breaks before it makes (its preset switch opens below a quarter
+   of the supply on the request and closes above three quarters on the acknowledge), which reads
+   0.014 mV.
+
+End request of the flowing bench came far from any trigger
+   The end capture was requested at a fixed time that landed 24 ns before the next trigger at
+   tt, so it never made a trigger wait. The bench now times that request from the output
+   crossing VRC + 6 mV, about 1.5 ns before the trigger, where the wait is about 3 ns.
 
 Whole-channel bench could not find an included file
    The spare packet run failed because the packet deck's include of phase_gen's reset levels

@@ -2,7 +2,8 @@
 
 module fold_logic #(
     parameter int RESET_CYCLES  = 4,
-    parameter int SETTLE_CYCLES = 10
+    parameter int SETTLE_CYCLES = 10,
+    parameter int EXEMPT_FOLDS  = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -44,6 +45,7 @@ module fold_logic #(
   logic wrapped, range_error;
   logic cmp_late, rate_error;
   logic capture_toggle, served_toggle;
+  logic exempt;
   logic integrate_meta, integrate_sync;
   logic hold_meta, hold_sync;
   logic ack_meta, ack_sync;
@@ -74,19 +76,39 @@ module fold_logic #(
         wrapped <= 1'b1;
         if (wrapped) range_error <= 1'b1;
       end
-      // The first fold after a capture serves a trigger that waited while the
-      // capture blocked triggers, so its late comparator is no overload.
+      // A trigger that waited for the hold edge is served by the first folds
+      // after a capture, so their late comparator is no overload.
       served_toggle <= capture_toggle;
-      cmp_late <= cmp && (served_toggle == capture_toggle);
-      if (cmp && cmp_late) rate_error <= 1'b1;
+      if (exempt) cmp_late <= 1'b0;
+      else begin
+        cmp_late <= cmp;
+        if (cmp && cmp_late) rate_error <= 1'b1;
+      end
     end
 
   // Mark each capture for the fold counter
-  // phase_gen blocks triggers while capture is high, so the toggle is still at
-  // every fold edge.
+  // The fold flops read this toggle with no synchroniser. No fold ends within
+  // about 8 ns of a rising capture edge, since a fold triggered after the hold
+  // edge is still in phi2 when capture rises.
   always_ff @(posedge capture or negedge arm_rst_n)
     if (!arm_rst_n) capture_toggle <= 1'b0;
     else capture_toggle <= ~capture_toggle;
+
+  // Exempt the first folds after a capture
+  if (EXEMPT_FOLDS > 1) begin : exempt_counter
+    logic [$clog2(EXEMPT_FOLDS)-1:0] exempt_left;
+
+    always_ff @(negedge fold or negedge armed)
+      if (!armed) exempt_left <= '0;
+      else if (served_toggle != capture_toggle) exempt_left <= $bits(exempt_left)'(EXEMPT_FOLDS - 1);
+      else if (exempt_left != 0) exempt_left <= exempt_left - 1'b1;
+
+    assign exempt = served_toggle != capture_toggle || exempt_left != 0;
+  end else if (EXEMPT_FOLDS == 1) begin : exempt_toggle
+    assign exempt = served_toggle != capture_toggle;
+  end else begin : no_exempt
+    assign exempt = 1'b0;
+  end
 
   // Copy the count at the capture edge, after the hold switch has opened
   always_ff @(posedge capture or negedge rst_n)

@@ -204,6 +204,9 @@ CASES = {
 # about 1.35 to 1.4 times, past CI's time.
 COUPLING_CASES = ("window_coupling",)
 CLOCK_PERIOD = 50e-9
+# The ADC's previous sample steps here, after the base capture's handshake, which ends about 1.6 us
+# into the window, and before the earliest end capture of the cases (the fast one, from 3.47 us).
+PREVIOUS_STEP = 2.5e-6
 
 # A run that stops is taken up again from the state of a quiet moment at least 20 ns before the
 # stop, at most this many times a microsecond of the run: the ff_cold window took 10 in 6.6 us
@@ -279,12 +282,14 @@ def next_edge(first, period, t0):
 
 def pwl_sources(p):
     """The piecewise-linear sources as (time, value) corners in the window's time: RST_N rises
-    at 100 ns, INTEGRATE at 150 ns and falls at t_integrate_off, and without pulses the input
-    carries q_in at i_in from t_in with 1 ns edges."""
+    at 100 ns, INTEGRATE at 150 ns and falls at t_integrate_off, the ADC's previous sample steps
+    from 0.9 V to 0.4 V at PREVIOUS_STEP, and without pulses the input carries q_in at i_in from
+    t_in with 1 ns edges."""
     t_edge = p["t_edge"]
     sources = {"vrst rst_src 0": [(0, 0), (100e-9, 0), (100e-9 + t_edge, "{vddd}")],
                "vint int_src 0": [(0, 0), (150e-9, 0), (150e-9 + t_edge, "{vddd}"),
-                                  (p["t_integrate_off"], "{vddd}"), (p["t_integrate_off"] + t_edge, 0)]}
+                                  (p["t_integrate_off"], "{vddd}"), (p["t_integrate_off"] + t_edge, 0)],
+               "vprevious previous_sample 0": [(0, 0.9), (PREVIOUS_STEP, 0.9), (PREVIOUS_STEP + 1e-9, 0.4)]}
     if not p["pulses"]:
         t_flow = p["q_in"] / p["i_in"]
         sources["iin in 0"] = [(0, 0), (p["t_in"], 0), (p["t_in"] + 1e-9, "{i_in}"), (p["t_in"] + t_flow, "{i_in}"),
@@ -312,12 +317,14 @@ def clock_line(p, t0):
 
 
 def source_lines(p, t0):
-    """The clock, RST_N, INTEGRATE and the input current from t0 of the window on."""
+    """The clock, RST_N, INTEGRATE, the ADC's previous sample and the input current from t0 of the
+    window on."""
     lines = [f"* written by scripts/channel_bench.py for a run that starts at {t0:.9g} s of the window",
              "* clock: rises at 20 ns and every 50 ns after, high for 25 ns",
              clock_line(p, t0),
              "* RST_N rises at 100 ns, INTEGRATE at 150 ns and falls at t_integrate_off; without pulses,",
-             "* q_in at i_in from t_in, with 1 ns edges"]
+             "* q_in at i_in from t_in, with 1 ns edges",
+             f"* the ADC's previous sample steps from 0.9 V to 0.4 V at {PREVIOUS_STEP * 1e6:g} us"]
     lines += [f"{element} {pwl_from(corners, t0)}" for element, corners in pwl_sources(p).items()]
     if p["pulses"]:
         # Pulses of q_pulse every t_pulse, as particles leave them, stop after n_pulse: the

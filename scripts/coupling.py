@@ -35,7 +35,7 @@ VARIANTS = {
 
 # Nodes driven by an ideal source get no nodeset
 SOURCE_NODES = {"0", "vdda", "vddd_pin", "clk_src", "clk_mid", "rst_src", "int_src", "vref_src", "vrc_src",
-                "vpre_src", "ack_rc1", "ack_rc2", "ack_src1", "ack_src2"}
+                "vpre_src", "ack_rc1", "ack_rc2", "ack_src1", "ack_src2", "previous_sample"}
 COPY_VECTORS = ("out", "hold", "capture", "fold", "xlogic.gclk")
 TOP_VECTORS = ("clk_src", "vddd_pin", "res1", "res2", "sample_ack1", "sample_ack2", "vss1", "vss2")
 

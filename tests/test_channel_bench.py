@@ -204,6 +204,13 @@ class Sources(unittest.TestCase):
         self.assertIn("vrst rst_src 0 {vddd}", text)
         self.assertIn("pulse(0 {vddd} 1.5e-08 ", text)
 
+    def test_previous_sample_steps_between_the_captures(self):
+        text = bench.source_lines(PARAMS, 0.0)
+        self.assertIn("vprevious previous_sample 0 pwl(0 0.9 2.5e-06 0.9 2.501e-06 0.4)", text)
+        text = bench.source_lines(PARAMS, 2e-6)
+        self.assertIn("vprevious previous_sample 0 pwl(0 0.9 5e-07 0.9 5.01e-07 0.4)", text)
+        self.assertIn("vprevious previous_sample 0 0.4\n", bench.source_lines(PARAMS, 3.005e-6))
+
     def test_restart_with_the_clock_high(self):
         text = bench.source_lines(PARAMS, 3.03e-6)
         self.assertIn("vclk clk_src 0 pulse({vddd} 0 1.5e-08 {t_edge} {t_edge} {25n-t_edge} 50n)", text)

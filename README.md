@@ -79,6 +79,23 @@ The figure is not yet a stable measurement. With the first pulse at 0.2 V times 
 
 A larger damped decoupling of VDDD (100 pF in five branches, 4 Ohm in all, against 20 pF and 10 Ohm) was tried as the circuit fix. With the folds starting near 0.76 V it moved the coupling from 0.473 to 0.373 fC at tt and from 0.131 to 0.012 fC at ss_hot, but from 0.062 to 1.041 fC at ff_cold, so it was not kept (see the design failures).
 
+### Captures
+
+A capture holds the residue and copies the count while folds go on (see Ports). The capture benches run core, comparator, phase_gen and residue buffer with hold requests from the bench and the ADC's sampling capacitor switched in from the request to the acknowledge. In capture_flowing, 0.5 uA flows through a base capture requested inside a fold and an end capture requested as the output crosses VRC + 6 mV, about 1.5 ns before a trigger, so that the trigger waits for the hold edge. Two more copies of the residue buffer and its bias sit on the same hold with the ADC's previous sample at 0.4 and 0.9 V, against the first, whose capacitor is preset to the held voltage. The figures come from design runs of 2026-12-23 on the circuit of this commit (capture_flowing with the sampler of `benches/adc.spice` before its 1 GOhm DC path was added):
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| output peak from the request to the end of the served fold | <= 0.74 V | 0.718 V | 0.725 V | 0.724 V | 0.714 V |
+| folds ending with the comparator high after a capture | 0 | 0 | 0 | 0 | 0 |
+| RES excursion over the ADC's sampling window, 6 or 7 folds in the hold | <= 0.1 mV | 0.016 mV | 0.010 mV | 0.009 mV | 0.031 mV |
+| RES at the acknowledge, previous sample 0.4 or 0.9 V, against the preset case | <= 0.1 mV | 0.012 mV | 0.035 mV | 0.013 mV | 0.002 mV |
+| bypass falling to hold rising (phase_gen bench) | >= 2 ns | 3.0 ns | 3.6 ns | 3.9 ns | 2.7 ns |
+| hold rising to the first fold served after it (phase_gen bench) | 0.5 to 3 ns | 0.83 ns | 1.34 ns | 1.27 ns | 0.57 ns |
+| capture edge to the nearest end of a fold (phase_gen bench) | >= 3 ns | 14.8 ns | 16.9 ns | 17.3 ns | 13.3 ns |
+| residue held 2 ns after the bypass opens, against a long wait (residue bench) | <= 0.1 fC | 0.079 fC | 0.041 fC | 0.060 fC | 0.083 fC |
+
+A trigger that meets a request waits at most from the request to the release, 3.3 to 5.2 ns by the phase_gen figures above, which at 0.5 uA is at most 2.6 fC, less than the 5 fC that one fold catches up. So only the first fold after a capture is exempt from OVERLOAD. The residue of a capture near a fold still differs from one far from any fold while current flows (row capture_after_fold, 1.9 to 3.2 fC at 50 nA, unmet), because the filter's lag behind the ramp starts again from zero at every bypass. Its size is I times the filter's time constant at most, a limit of the datasheet.
+
 ### Supply current
 
 The power bench runs 520 ns of the idle channel from its operating point with CLK running and averages each supply branch over eight whole clock periods. The analog blocks are placed in the bench with a VDDA source each, wired as in `spice/channel.spice`, because ngspice's `.probe` reaches only top-level instances, so the two files must be changed together. The branches add up to the whole channel's current to 1e-8.
@@ -134,7 +151,7 @@ The power bench takes 94 to 117 CPU-s at tt (2,813 timepoints), within its 10 CP
 
 CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). The fresh-clone CI run of commit c1d77a0 took 5,584 s in all: 5,229 s for the specification's configuration and 352 s for the block configuration, with eight design runs beside it at low priority and two at normal priority. The packet bench ran first there, for about 20 minutes, and a long run then set the critical path at 55 to 70 minutes. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. With the coupling deck beside each long run, its long runs took about 1.35 to 1.4 times as long and CI took longer than this session could wait, so the deck was taken out of CI again (fresh-clone CI run of commit 33a62fd, stopped unfinished).
 
-The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and three capture cases: a capture 44 ns after a fold at 50 nA reads 1.0 to 1.9 fC away from one far from any fold, and at 0.5 uA the output climbs to 1.07 to 1.29 V while a capture blocks triggers and the next folds flag OVERLOAD (capture benches, design runs of 2026-12-22). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.14 % at every corner. `signoff/pending` lists every open item with its reason.
+The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and the capture near a fold at 50 nA (see Captures). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.52 % at every corner (capture_windows bench, design runs of 2026-12-23). `signoff/pending` lists every open item with its reason.
 
 ## Using it
 
@@ -144,7 +161,7 @@ The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner on
 
     make channel
 
-The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. Each configuration prints its wall time:
+The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. The block configuration starts once the channel bench's long runs have started, because those leave half the cores idle for most of an hour, and its report is printed after the specification's. Each configuration prints its wall time:
 
     make check
 
@@ -153,6 +170,7 @@ The longer runs are make targets outside CI. Each takes one to four CPU hours at
 | target | what it runs |
 |---|---|
 | `make channel-clean` | the 2 pC window on a clean logic supply |
+| `make channel-flowing` | the window with 4 pC at 0.5 uA, so that the input still flows at the end capture |
 | `make channel-waveforms` | the whole channel at 0.55 uA, with 67 pulses of 15 fC every 60 ns, and with 2 pC at 1.2 uA, above the fold rate |
 | `make channel-range` | 6.5 pC at 0.5 uA, 260 folds with OVERFLOW as the ninth bit |
 | `make channel-coupling` | the two-copy coupling deck at tt; prints `coupling_fc` and its parts |
@@ -180,7 +198,9 @@ The longer runs are make targets outside CI. Each takes one to four CPU hours at
 
 OVERFLOW is the ninth bit of the count. OVERLOAD is set when the comparator is still high at the end of two folds in a row (the input is above what the channel follows) or when the count wraps a second time (over 511 folds). The counter is held cleared from INTEGRATE rising until the base capture, so COUNT needs no base count. The readout waits 500 ns after the integrator reset opens before it asks for the base capture.
 
-A capture runs in phase_gen as follows. The hold request lets a fold in flight finish and blocks new triggers. The residue buffer's filter is bypassed from phi1 falling until about 19 ns after phi2, and hold rises at least 20 ns after the bypass ends, which opens the hold switch. About 9 ns later a separate capture edge copies the count, so no fold falls between the held residue and the copied count. Triggers stay blocked until hold falls, so RES is quiet while the ADC samples it, and the first fold after a capture, which serves a trigger that waited, is exempt from OVERLOAD. While the integrator is in reset the trigger is blocked too, and for about 67 ns after the reset opens.
+A capture runs in phase_gen as follows. The hold request lets a fold in flight finish and holds back new triggers. The residue buffer's filter is bypassed from phi1 falling until about 15 ns after phi2, and hold rises about 3 ns after the bypass ends (at least 2 ns), which opens the hold switch. About 1 ns after the hold edge, once the hold switch is off, triggers are served again, so folds go on while the ADC converts the held residue. About 9 ns after the hold edge a separate capture edge copies the count. A fold triggered after the hold edge is still in phi2 then, so no fold ends between the held residue and the copied count. A trigger waits at most the few nanoseconds from the request to the release, and at 0.5 uA a fold catches up 5 fC, so the first fold after a capture, which serves a trigger that may have waited, is exempt from OVERLOAD (fold_logic's EXEMPT_FOLDS = 1). While the integrator is in reset the trigger is blocked too, and for about 67 ns after the reset opens.
+
+The chip's ADC connects its 2 pF sampling capacitor to RES from SAMPLE_REQ until SAMPLE_ACK, with the capacitor still at its previous sample, which is another channel's residue. The residue buffer recovers from that step before the acknowledge (see the capture rows below). The benches model the ADC so (`benches/adc.spice`), and between samples RES drives no capacitor.
 
 ## Layout of the project
 
