@@ -70,14 +70,15 @@ channel-clean: all
 
 # sign-off of every configuration, then the open items
 # The block configuration starts once the channel bench's long runs have started, since those
-# leave half the cores idle for most of an hour.
+# leave half the cores idle for most of an hour. It takes four cores at lower priority, so that
+# it never slows the long runs, which set CI's time.
 check: all test
 	@rm -rf build/signoff/boostfold build/signoff/blocks
 	@began=$$(date +%s); \
 	signoff run signoff/boostfold.toml & spec=$$!; \
 	while kill -0 $$spec 2>/dev/null && ! ls -d build/signoff/boostfold/spec/channel/* >/dev/null 2>&1; do sleep 10; done; \
 	blocks_began=$$(date +%s); \
-	signoff run signoff/blocks.toml > build/check_blocks.log 2>&1 & blocks=$$!; \
+	nice -n 5 signoff run -j 4 signoff/blocks.toml > build/check_blocks.log 2>&1 & blocks=$$!; \
 	wait $$spec; spec_status=$$?; \
 	echo "check: signoff/boostfold.toml took $$(( $$(date +%s) - began )) s"; \
 	wait $$blocks; blocks_status=$$?; \

@@ -12,7 +12,9 @@
 .include $SOURCES
 
 * RST_N is low and CLK has not started by 15 ns, so the state is the reset state
-.option reltol=1e-3 method=gear
+* Go to source stepping without gmin stepping. Gmin stepping failed at three corners and ran for
+* over half an hour at ss_hot, where source stepping solves in a few minutes at all four.
+.option reltol=1e-3 method=gear gminsteps=0
 .tran 0.1n 15n 0 0.2n
 
 .control

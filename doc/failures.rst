@@ -211,6 +211,23 @@ ADC model pulled RES towards the previous sample
    of the supply on the request and closes above three quarters on the acknowledge), which reads
    0.014 mV.
 
+Operating point lost at ff_cold with the ADC model
+   The channel's 15 ns start run at ff_cold spent over 25 minutes in gmin stepping, and
+   capture_flowing with two more residue buffers failed its operating point there, both with
+   'singular matrix' at the sampler's capacitor node. The switch functions sat on nodes of
+   their own, which start at zero, and in the gap of the break-before-make both switches are
+   off, so the capacitor had no DC path. The functions are now inside the switch sources and a
+   1 GOhm resistor ties the capacitor to its preset, and the start run at ff_cold solves in
+   about 4 minutes by source stepping.
+
+Start run of the channel spent half an hour in gmin stepping
+   In the fresh-clone CI run of commit c5bde86 the 15 ns start run that solves the reset state
+   ran gmin stepping for over half an hour at ss_hot, with up to sixteen runs sharing the
+   machine, while the other three corners gave up on gmin stepping and solved by source
+   stepping in a few minutes. The start run now skips gmin stepping (gminsteps=0). Source
+   stepping then solves at all four corners in about four minutes, and at tt the nodesets it
+   writes match those of the earlier solution within 1 nV.
+
 End request of the flowing bench came far from any trigger
    The end capture was requested at a fixed time that landed 24 ns before the next trigger at
    tt, so it never made a trigger wait. The bench now times that request from the output

@@ -58,6 +58,8 @@ Runs still stop with 'timestep too small' where a Newton iterate of the kit's PS
 
 The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low. The four corners' benches ran side by side with up to thirteen runs sharing the machine's eight cores and took 4,043 to 4,915 s of wall time, nodesets and spare runs included. The fresh-clone CI run of commit c1d77a0 stopped at the same times and gave the same figures to the last digit, with 3,105 (ss_hot) to 3,835 CPU-s (ff_cold) a long run and 3,141 to 4,000 s of wall time a corner's bench.
 
+With the input still flowing at the end capture (`make channel-flowing`, 4 pC at 0.5 uA from 1.6 us, INTEGRATE falling at 5.8 us), the channel counted 86 against an ideal 86 with OVERLOAD low, the output stayed within 0.524 to 0.707 V, and the charge read 2164.52 against 2167.45 fC, 2.93 fC (0.135 %) low, which is the residue filter's lag behind the 0.5 uA ramp. The run stopped twice, at 4.21 and 4.56 us, and took 4,002 CPU-s and 71,191 timepoints (design run of 2026-12-23 on commit c5bde86 with the sampler before its 1 GOhm DC path, five long runs and the capture benches sharing the machine).
+
 The clean-supply run, the restart check and other inputs are make targets outside CI (see Using it). Their figures from earlier design runs at tt (commits 962d2c5 and 7cd0afc, 2026-12-22 to 23): the clean supply counted 80 / 80 and reconstructed within 0.010 % in 3,505 CPU-s with no stop, 67 pulses of 15 fC every 60 ns counted 40 / 40 within 0.264 %, and 2 pC at 0.55 uA counted 80 / 80 within 0.010 %. 2 pC at 1.2 uA, above the fold rate, now runs to its end capture through five restarts, where the earlier restart found no moment to start from: COUNT 78 against an ideal 80, OVERLOAD set, DATA_VALID raised, and the output up to 1.20 V, so the end residue of 0.941 V lies beyond the residue curve and the charge is not reconstructed (2,486 CPU-s, 43,701 timepoints; design runs of 2026-12-23, commits 6dc0118 and 45b82ea, the second of which reports the count of a run whose residue lies beyond the curve). 6.5 pC at 0.5 uA (`make channel-range`) ran its 15.6 us to the end capture through 10 stops and 12 restarts: COUNT 4 with OVERFLOW set, 260 folds against an ideal 260, OVERLOAD low, output 0.456 to 0.707 V, 6516.01 against 6513.95 fC (0.032 %), 11,427 CPU-s and 167,904 timepoints (design run of 2026-12-23, commit 6dc0118, which allowed at most 12 restarts; the limit now scales with the run's length).
 
 ### Counter coupling
@@ -73,7 +75,7 @@ The counter coupling is measured on one time grid by the two-copy deck (`benches
 | ss_cold, 73 folds | -0.00045 fC | -0.00008 fC | 0.045 fC | 3,945 s | 31,254 |
 | ff_cold, 89 folds | +0.00697 fC | -0.00030 fC | 0.568 fC | 4,056 s | 32,866 |
 
-The base readout, the clock periods and the capture copy stay below 0.0002 fC at every corner, so the folds carry the figure. The fresh-clone CI run of commit 33a62fd, which ran the deck beside the long runs and was stopped unfinished, read the same 0.12488 fC at ss_hot and 0.04523 fC at ss_cold, and at ss_hot its long run took 3,937 CPU-s against 3,105 in the CI run of commit c1d77a0 for the same 62,462 timepoints. The limit of 0.05 fC is met at tt and ss_cold and missed at ss_hot and ff_cold, so the row stays listed.
+The base readout, the clock periods and the capture copy stay below 0.0002 fC at every corner, so the folds carry the figure. The fresh-clone CI run of commit 33a62fd, which ran the deck beside the long runs and was stopped unfinished, read the same 0.12488 fC at ss_hot and 0.04523 fC at ss_cold, and at ss_hot its long run took 3,937 CPU-s against 3,105 in the CI run of commit c1d77a0 for the same 62,462 timepoints. The limit of 0.05 fC is met at tt and ss_cold and missed at ss_hot and ff_cold, so the row stays listed. These figures come from the circuit before the capture rework (commit c5bde86), which moved phase_gen's bypass and hold timing, and the deck has not been run on it.
 
 The figure is not yet a stable measurement. With the first pulse at 0.2 V times Cf, so that the folds start near 0.76 V, the same circuit read 0.473 fC at tt and 0.062 fC at ff_cold, and the fold-to-fold charge drifts within a run by more than the toggled bits explain (0.0012 to 0.0127 fC at ff_cold). Its numerical floor, the spread over the deck at half the maximum step, at reltol 1e-5 and with the copies' supplies swapped (`make channel-coupling-floor`), has not been run to its end: the three variants started at tt in the design runs above had not finished when CI took the machine.
 
@@ -161,7 +163,7 @@ The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner on
 
     make channel
 
-The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. The block configuration starts once the channel bench's long runs have started, because those leave half the cores idle for most of an hour, and its report is printed after the specification's. Each configuration prints its wall time:
+The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. The block configuration starts once the channel bench's long runs have started, on four cores at lower priority, because those runs leave half the cores idle for most of an hour, and its report is printed after the specification's. Each configuration prints its wall time:
 
     make check
 
