@@ -31,16 +31,16 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 
 | row of the specification | limit | figure | corner | run |
 |---|---|---|---|---|
-| packet over Cf | 0.2425 to 0.2575 V | 0.2491 to 0.2501 V | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
-| 2 pC at 0.5 uA, count against the ideal count | within one fold | 80 / 80 (tt), 73 / 73 (ss_hot, ss_cold), 89 / 88 (ff_cold) | all four | fresh-clone CI run of commit c1d77a0 (2026-12-23), the same to the last digit as the design runs of commit 6dc0118 |
-| 2 pC at 0.5 uA, reconstructed against injected plus leakage charge | 1 % | 0.064 % (tt), 0.020 % (ss_hot), 0.036 % (ss_cold), 0.121 % (ff_cold) | all four | fresh-clone CI run of commit c1d77a0 (2026-12-23), the same to the last digit as the design runs of commit 6dc0118 |
-| ENC, estimate from .noise plus leakage shot noise | <= 600 e | 543.1 e (tt), 552.5 e (ss_hot) | tt, ss_hot | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| packet over Cf | 0.2425 to 0.2575 V | 0.2491 to 0.2501 V | all four | fresh-clone CI run of commit bc248cd (2026-12-24) |
+| 2 pC at 0.5 uA, count against the ideal count | within one fold | 80 / 80 (tt), 73 / 73 (ss_hot, ss_cold), 89 / 88 (ff_cold) | all four | fresh-clone CI run of commit bc248cd (2026-12-24) |
+| 2 pC at 0.5 uA, reconstructed against injected plus leakage charge | 1 % | 0.098 % (tt), 0.015 % (ss_hot), 0.036 % (ss_cold), 0.168 % (ff_cold) | all four | fresh-clone CI run of commit bc248cd (2026-12-24) |
+| ENC, estimate from .noise plus leakage shot noise | <= 600 e | 549.4 e (tt), 561.3 e (ss_hot) | tt, ss_hot | fresh-clone CI run of commit bc248cd (2026-12-24), with the ADC's capacitor switched in |
 | phase margin, reset closed | >= 60 deg | 65.3 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | static power, idle channel with CLK running | <= 300 uW | 296.44 uW | tt | power bench, design run of 2026-12-23, commit 6eb9990 |
-| supply ripple, referred to the input | <= 0.05 fC | 0.160 to 0.417 fC (worst at ss_hot), unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| supply ripple, referred to the input | <= 0.05 fC | 0.158 to 0.419 fC (worst at ss_hot), unmet | all four | fresh-clone CI run of commit bc248cd (2026-12-24) |
 | change of the 2 pC from counter activity through the package path | <= 0.05 fC | 0.044 fC (tt), 0.125 fC (ss_hot), 0.045 fC (ss_cold), 0.568 fC (ff_cold), estimates by superposition whose numerical floor is not measured yet, unmet | all four | two-copy coupling deck in the channel bench, design runs of 2026-12-23 (deck as committed in 33a62fd) |
-| packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2457 to 0.2519 V where the sample ran; 4 samples fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
+| packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2456 to 0.2519 V where the sample ran; ff_cold samples 3 and 10 fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI run of commit bc248cd (2026-12-24) |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
 ### Whole channel
@@ -49,16 +49,14 @@ The channel bench (`scripts/channel_bench.py`) runs the 2 pC window once on the 
 
 Runs still stop with 'timestep too small' where a Newton iterate of the kit's PSP103 runs away to NaN (see the design failures). The bench takes such a run up again from the latest nanosecond at least 20 ns before the stop with no edge of the clock, a source, fold, phi1, phi2, the comparator, hold, capture, bypass, the integrator reset or the handshake within 2 ns. The clock and fold may be high or low there. Every node voltage of that moment becomes an `.ic` (no uic), the sources are shifted in time, and the two nodes between a package resistor and its inductor stay free, so the inductor carries the current that the resistor's drop sets. A run that stops where the one before it stopped goes again from the same state at half the maximum step until 200 ns past the stop. The figures come from the stitched waveforms on a 1 ns grid. A restart at a quiet moment moved the clean case's reconstructed charge at tt by 0.015 fC (design runs of 2026-12-22 to 23, commit 962d2c5), more than the 0.01 fC that the check asks for, so the stops stay listed with a 'tool:' reason.
 
-| long run, package path (design runs of 2026-12-23, commit 6dc0118) | stops / restarts | count / ideal | reconstructed, error | output span | CPU | timepoints | iterations |
+| long run, package path (fresh-clone CI run of commit bc248cd, 2026-12-24) | stops / restarts | count / ideal | reconstructed, error | output span | CPU | timepoints | iterations |
 |---|---|---|---|---|---|---|---|
-| tt | 7 / 9 | 80 / 80 | 2006.24 fC, 0.064 % | 0.524 to 0.707 V | 4,082 s | 67,788 | 419,765 |
-| ss_hot | 0 / 0 | 73 / 73 | 2005.34 fC, 0.020 % | 0.516 to 0.715 V | 3,995 s | 62,462 | 212,420 |
-| ss_cold | 1 / 1 | 73 / 73 | 2005.68 fC, 0.036 % | 0.523 to 0.713 V | 4,034 s | 63,168 | 254,856 |
-| ff_cold | 8 / 10 | 89 / 88 | 2007.37 fC, 0.121 % | 0.427 to 0.703 V | 4,645 s | 70,226 | 476,780 |
+| tt | 2 / 2 | 80 / 80 | 2006.92 fC, 0.098 % | 0.524 to 0.707 V | 3,255 s | 63,522 | 354,085 |
+| ss_hot | 0 / 0 | 73 / 73 | 2005.25 fC, 0.015 % | 0.517 to 0.716 V | 3,088 s | 62,623 | 212,939 |
+| ss_cold | 2 / 2 | 73 / 73 | 2005.68 fC, 0.036 % | 0.524 to 0.713 V | 3,142 s | 62,686 | 407,242 |
+| ff_cold | 5 / 6 | 89 / 88 | 2008.32 fC, 0.168 % | 0.441 to 0.703 V | 3,635 s | 68,878 | 444,597 |
 
-The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low. The four corners' benches ran side by side with up to thirteen runs sharing the machine's eight cores and took 4,043 to 4,915 s of wall time, nodesets and spare runs included. The fresh-clone CI run of commit c1d77a0 stopped at the same times and gave the same figures to the last digit, with 3,105 (ss_hot) to 3,835 CPU-s (ff_cold) a long run and 3,141 to 4,000 s of wall time a corner's bench.
-
-With the input still flowing at the end capture (`make channel-flowing`, 4 pC at 0.5 uA from 1.6 us, INTEGRATE falling at 5.8 us), the channel counted 86 against an ideal 86 with OVERLOAD low, the output stayed within 0.524 to 0.707 V, and the charge read 2164.52 against 2167.45 fC, 2.93 fC (0.135 %) low, which is the residue filter's lag behind the 0.5 uA ramp. The run stopped twice, at 4.21 and 4.56 us, and took 4,002 CPU-s and 71,191 timepoints (design run of 2026-12-23 on commit c5bde86 with the sampler before its 1 GOhm DC path, five long runs and the capture benches sharing the machine).
+The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low. Each corner's bench took 3,116 to 3,692 s of wall time, nodesets and spare runs included. Before the capture rework (design runs of 2026-12-23, commit 6dc0118) the same runs stopped 7, 0, 1 and 8 times and took 4,082, 3,995, 4,034 and 4,645 CPU-s at tt, ss_hot, ss_cold and ff_cold, with the same counts and errors of 0.064, 0.020, 0.036 and 0.121 %.
 
 The clean-supply run, the restart check and other inputs are make targets outside CI (see Using it). Their figures from earlier design runs at tt (commits 962d2c5 and 7cd0afc, 2026-12-22 to 23): the clean supply counted 80 / 80 and reconstructed within 0.010 % in 3,505 CPU-s with no stop, 67 pulses of 15 fC every 60 ns counted 40 / 40 within 0.264 %, and 2 pC at 0.55 uA counted 80 / 80 within 0.010 %. 2 pC at 1.2 uA, above the fold rate, now runs to its end capture through five restarts, where the earlier restart found no moment to start from: COUNT 78 against an ideal 80, OVERLOAD set, DATA_VALID raised, and the output up to 1.20 V, so the end residue of 0.941 V lies beyond the residue curve and the charge is not reconstructed (2,486 CPU-s, 43,701 timepoints; design runs of 2026-12-23, commits 6dc0118 and 45b82ea, the second of which reports the count of a run whose residue lies beyond the curve). 6.5 pC at 0.5 uA (`make channel-range`) ran its 15.6 us to the end capture through 10 stops and 12 restarts: COUNT 4 with OVERFLOW set, 260 folds against an ideal 260, OVERLOAD low, output 0.456 to 0.707 V, 6516.01 against 6513.95 fC (0.032 %), 11,427 CPU-s and 167,904 timepoints (design run of 2026-12-23, commit 6dc0118, which allowed at most 12 restarts; the limit now scales with the run's length).
 
@@ -83,20 +81,20 @@ A larger damped decoupling of VDDD (100 pF in five branches, 4 Ohm in all, again
 
 ### Captures
 
-A capture holds the residue and copies the count while folds go on (see Ports). The capture benches run core, comparator, phase_gen and residue buffer with hold requests from the bench and the ADC's sampling capacitor switched in from the request to the acknowledge. In capture_flowing, 0.5 uA flows through a base capture requested inside a fold and an end capture requested as the output crosses VRC + 6 mV, about 1.5 ns before a trigger, so that the trigger waits for the hold edge. Two more copies of the residue buffer and its bias sit on the same hold with the ADC's previous sample at 0.4 and 0.9 V, against the first, whose capacitor is preset to the held voltage. The figures come from design runs of 2026-12-23 on the circuit of this commit (capture_flowing with the sampler of `benches/adc.spice` before its 1 GOhm DC path was added):
+A capture holds the residue and copies the count while folds go on (see Ports). The capture benches run core, comparator, phase_gen and residue buffer with hold requests from the bench and the ADC's sampling capacitor switched in from the request to the acknowledge. In capture_flowing, 0.5 uA flows through a base capture requested inside a fold and an end capture requested as the output crosses VRC + 6 mV, about 1.5 ns before a trigger, so that the trigger waits for the hold edge. Two more copies of the residue buffer and its bias sit on the same hold with the ADC's previous sample at 0.4 and 0.9 V, against the first, whose capacitor is preset to the held voltage. The figures come from the fresh-clone CI run of commit bc248cd (2026-12-24):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| output peak from the request to the end of the served fold | <= 0.74 V | 0.718 V | 0.725 V | 0.724 V | 0.714 V |
+| output peak from the request to the end of the served fold | <= 0.74 V | 0.718 V | 0.725 V | 0.723 V | 0.714 V |
 | folds ending with the comparator high after a capture | 0 | 0 | 0 | 0 | 0 |
-| RES excursion over the ADC's sampling window, 6 or 7 folds in the hold | <= 0.1 mV | 0.016 mV | 0.010 mV | 0.009 mV | 0.031 mV |
-| RES at the acknowledge, previous sample 0.4 or 0.9 V, against the preset case | <= 0.1 mV | 0.012 mV | 0.035 mV | 0.013 mV | 0.002 mV |
+| RES excursion over the ADC's sampling window, 6 or 7 folds in the hold | <= 0.1 mV | 0.016 mV | 0.010 mV | 0.008 mV | 0.030 mV |
+| RES at the acknowledge, previous sample 0.4 or 0.9 V, against the preset case | <= 0.1 mV | 0.013 mV | 0.036 mV | 0.014 mV | 0.001 mV |
 | bypass falling to hold rising (phase_gen bench) | >= 2 ns | 3.0 ns | 3.6 ns | 3.9 ns | 2.7 ns |
 | hold rising to the first fold served after it (phase_gen bench) | 0.5 to 3 ns | 0.83 ns | 1.34 ns | 1.27 ns | 0.57 ns |
 | capture edge to the nearest end of a fold (phase_gen bench) | >= 3 ns | 14.8 ns | 16.9 ns | 17.3 ns | 13.3 ns |
 | residue held 2 ns after the bypass opens, against a long wait (residue bench) | <= 0.1 fC | 0.079 fC | 0.041 fC | 0.060 fC | 0.083 fC |
 
-A trigger that meets a request waits at most from the request to the release, 3.3 to 5.2 ns by the phase_gen figures above, which at 0.5 uA is at most 2.6 fC, less than the 5 fC that one fold catches up. So only the first fold after a capture is exempt from OVERLOAD. The residue of a capture near a fold still differs from one far from any fold while current flows (row capture_after_fold, 1.9 to 3.2 fC at 50 nA, unmet), because the filter's lag behind the ramp starts again from zero at every bypass. Its size is I times the filter's time constant at most, a limit of the datasheet.
+A trigger that meets a request waits at most from the request to the release, 3.3 to 5.2 ns by the phase_gen figures above, which at 0.5 uA is at most 2.6 fC, less than the 5 fC that one fold catches up. So only the first fold after a capture is exempt from OVERLOAD. The residue of a capture near a fold still differs from one far from any fold while current flows (row capture_after_fold, 1.9 to 3.2 fC at 50 nA, unmet), because the filter's lag behind the ramp starts again from zero at every bypass. Its size is I times the filter's time constant at most, a limit of the datasheet. In the CI run, signoff notes for capture_fold, capture_flowing and capture_windows that their operating point converged only by ngspice's transient fallback.
 
 ### Supply current
 
@@ -144,16 +142,16 @@ ngspice evaluates every device at every Newton iteration, so a long run's cost f
 
 Only `clear` could go for free, since it always equals the inverse of int_rst_n (32 transistors, 1.4 % of the channel). Every other flop carries a function of the readout or of OVERLOAD.
 
-The plan's target for one long run is 35 CPU-minutes (2,100 s). The runs above took 3,995 to 4,645 s, so it is missed by a factor of 1.9 to 2.2. What each lever gave:
+The plan's target for one long run is 35 CPU-minutes (2,100 s). The runs above took 3,088 to 3,635 s, so it is missed by a factor of 1.5 to 1.7. Before the capture rework they took 3,995 to 4,645 s. What each lever gave:
 - Lead-in and tail. The base capture comes about 1 us into the run, after RST_N, the INTEGRATE synchroniser and the readout's 4 reset and 10 settle cycles, and its handshake ends about 1.6 us in, when the input starts. DATA_VALID rises about 30 ns before the end of the run. Only about 0.1 us (1.5 %) could go without changing the readout, so the window was left as it is.
 - Package path. On a piece from 1.6 to 2.1 us at tt the package path took 5,594 timepoints against 3,623 on the clean supply: VSS rings by 1.5 to 3.5 mV for about 2 ns after every fold and clock edge, and the step control follows it at 10 to 60 ps. The iterations a timepoint are no higher than on the clean supply (3.7 against 4.2), so the package path's extra iterations in a whole run come from its stops and reruns, about a third of its CPU. A damped decoupling four times larger (20 pF direct and 80 pF through about 6 Ohm on each supply) cut the piece's timepoints by 13 % and the bounce from 15 to 5 mV peak to peak. On whole runs, 100 pF of damped VDDD decoupling in five branches (4 Ohm in all) cut the timepoints by 12 to 17 % at every corner (tt 55,446 against 67,788, ff_cold 58,848 against 70,226), and at tt removed every stop and halved the Newton iterations, with 3,895 to 4,585 CPU-s a long run (design runs of 2026-12-23, commit 567c83f with the decoupling added, ten to eleven runs sharing the machine). It was not kept, because it raised the counter coupling at ff_cold to 1.041 fC (see Counter coupling), and it would quintuple the logic decoupling's area.
 - Logic. Removing `clear` would save 1.4 % of the devices.
 
 The power bench takes 94 to 117 CPU-s at tt (2,813 timepoints), within its 10 CPU-minutes.
 
-CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). The fresh-clone CI run of commit c1d77a0 took 5,584 s in all: 5,229 s for the specification's configuration and 352 s for the block configuration, with eight design runs beside it at low priority and two at normal priority. The packet bench ran first there, for about 20 minutes, and a long run then set the critical path at 55 to 70 minutes. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. With the coupling deck beside each long run, its long runs took about 1.35 to 1.4 times as long and CI took longer than this session could wait, so the deck was taken out of CI again (fresh-clone CI run of commit 33a62fd, stopped unfinished).
+CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). The fresh-clone CI run of commit bc248cd took 4,737 s in all, with nothing else on the machine: 4,735 s for the specification's configuration, and 3,704 s for the block configuration, which started 1,031 s in, beside the long runs. The packet bench ran first, for about 17 minutes, and the ff_cold long run then set the critical path at about 62 minutes. The run of commit c1d77a0 before the capture rework took 5,584 s, with the block configuration after the other one. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. With the coupling deck beside each long run, its long runs took about 1.35 to 1.4 times as long and CI took longer than this session could wait, so the deck was taken out of CI again (fresh-clone CI run of commit 33a62fd, stopped unfinished).
 
-The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and the capture near a fold at 50 nA (see Captures). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.52 % at every corner (capture_windows bench, design runs of 2026-12-23). `signoff/pending` lists every open item with its reason.
+The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and the capture near a fold at 50 nA (see Captures). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.52 % at every corner (capture_windows bench, fresh-clone CI run of commit bc248cd). `signoff/pending` lists every open item with its reason.
 
 ## Using it
 
