@@ -228,6 +228,17 @@ Start run of the channel spent half an hour in gmin stepping
    stepping then solves at all four corners in about four minutes, and at tt the nodesets it
    writes match those of the earlier solution within 1 nV.
 
+Kickback figure drifted with the copies' bias
+   The two extra residue buffers of capture_flowing first took 5 uA from ideal bench sources
+   while the reference buffer took its bias from the bias block. Their offset against the
+   reference then drifted by about 0.03 mV in 100 ns at ss_hot, and the kickback read 0.11 mV.
+   Each copy now has a bias block of its own, and the kickback reads 0.036 mV there.
+
+phase_gen bench lost its bypass-tail measure
+   With the shorter bypass tail, the fold count that bounds the bench's loop came out a hair
+   above its whole value, so the loop asked for a fold that does not exist and the run gave no
+   value. The edge counts are now rounded to whole numbers.
+
 End request of the flowing bench came far from any trigger
    The end capture was requested at a fixed time that landed 24 ns before the next trigger at
    tt, so it never made a trigger wait. The bench now times that request from the output

@@ -56,7 +56,7 @@ Runs still stop with 'timestep too small' where a Newton iterate of the kit's PS
 | ss_cold | 2 / 2 | 73 / 73 | 2005.68 fC, 0.036 % | 0.524 to 0.713 V | 3,142 s | 62,686 | 407,242 |
 | ff_cold | 5 / 6 | 89 / 88 | 2008.32 fC, 0.168 % | 0.441 to 0.703 V | 3,635 s | 68,878 | 444,597 |
 
-The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low. Each corner's bench took 3,116 to 3,692 s of wall time, nodesets and spare runs included. Before the capture rework (design runs of 2026-12-23, commit 6dc0118) the same runs stopped 7, 0, 1 and 8 times and took 4,082, 3,995, 4,034 and 4,645 CPU-s at tt, ss_hot, ss_cold and ff_cold, with the same counts and errors of 0.064, 0.020, 0.036 and 0.121 %.
+The stops came at 3.605 and 3.955 us (tt), 3.291 and 5.487 us (ss_cold) and 3.139, 4.313, 4.359 (twice) and 5.036 us (ff_cold), and each run was taken up again from a quiet moment before its stop, as described above. The injected plus leakage charge is 2004.95 fC in every run, and OVERLOAD stayed low. Each corner's bench took 3,116 to 3,692 s of wall time, nodesets and spare runs included. Before the capture rework (design runs of 2026-12-23, commit 6dc0118) the same runs stopped 7, 0, 1 and 8 times and took 4,082, 3,995, 4,034 and 4,645 CPU-s at tt, ss_hot, ss_cold and ff_cold, with the same counts and errors of 0.064, 0.020, 0.036 and 0.121 %.
 
 The clean-supply run, the restart check and other inputs are make targets outside CI (see Using it). Their figures from earlier design runs at tt (commits 962d2c5 and 7cd0afc, 2026-12-22 to 23): the clean supply counted 80 / 80 and reconstructed within 0.010 % in 3,505 CPU-s with no stop, 67 pulses of 15 fC every 60 ns counted 40 / 40 within 0.264 %, and 2 pC at 0.55 uA counted 80 / 80 within 0.010 %. 2 pC at 1.2 uA, above the fold rate, now runs to its end capture through five restarts, where the earlier restart found no moment to start from: COUNT 78 against an ideal 80, OVERLOAD set, DATA_VALID raised, and the output up to 1.20 V, so the end residue of 0.941 V lies beyond the residue curve and the charge is not reconstructed (2,486 CPU-s, 43,701 timepoints; design runs of 2026-12-23, commits 6dc0118 and 45b82ea, the second of which reports the count of a run whose residue lies beyond the curve). 6.5 pC at 0.5 uA (`make channel-range`) ran its 15.6 us to the end capture through 10 stops and 12 restarts: COUNT 4 with OVERFLOW set, 260 folds against an ideal 260, OVERLOAD low, output 0.456 to 0.707 V, 6516.01 against 6513.95 fC (0.032 %), 11,427 CPU-s and 167,904 timepoints (design run of 2026-12-23, commit 6dc0118, which allowed at most 12 restarts; the limit now scales with the run's length).
 
