@@ -235,9 +235,10 @@ Kickback figure drifted with the copies' bias
    Each copy now has a bias block of its own, and the kickback reads 0.036 mV there.
 
 phase_gen bench lost its bypass-tail measure
-   With the shorter bypass tail, the fold count that bounds the bench's loop came out a hair
-   above its whole value, so the loop asked for a fold that does not exist and the run gave no
-   value. The edge counts are now rounded to whole numbers.
+   With the shorter bypass tail, the bench's loop over the folds asked for the 27th rise of
+   phi2 out of 26, and the run gave no value. The loop's bound is a mean times a length, which
+   need not be a whole number, so the edge counts are now rounded, and the measure runs at
+   every corner.
 
 End request of the flowing bench came far from any trigger
    The end capture was requested at a fixed time that landed 24 ns before the next trigger at
