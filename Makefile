@@ -62,29 +62,17 @@ logic-cases: logic
 
 # main job: the 2 pC channel run at the typical corner
 channel: all
-	signoff sim signoff/blocks.toml channel_window --corner tt --out build/run/channel
+	signoff sim benches/long.toml channel_window --corner tt --out build/run/channel
 
 # the same window on a clean logic supply (recorded, not in CI)
 channel-clean: all
-	signoff sim signoff/blocks.toml channel_clean --corner tt --out build/run/channel_clean
+	signoff sim benches/long.toml channel_clean --corner tt --out build/run/channel_clean
 
-# sign-off of every configuration, then the open items
-# The block configuration starts once the channel bench's long runs have started, since those
-# leave half the cores idle for most of an hour. It takes four cores at lower priority, so that
-# it never slows the long runs, which set CI's time.
+# sign-off of the configuration, then the open items
 check: all test
-	@rm -rf build/signoff/boostfold build/signoff/blocks
-	@began=$$(date +%s); \
-	signoff run signoff/boostfold.toml & spec=$$!; \
-	while kill -0 $$spec 2>/dev/null && ! ls -d build/signoff/boostfold/spec/channel/* >/dev/null 2>&1; do sleep 10; done; \
-	blocks_began=$$(date +%s); \
-	nice -n 5 signoff run -j 4 signoff/blocks.toml > build/check_blocks.log 2>&1 & blocks=$$!; \
-	wait $$spec; spec_status=$$?; \
-	echo "check: signoff/boostfold.toml took $$(( $$(date +%s) - began )) s"; \
-	wait $$blocks; blocks_status=$$?; \
-	cat build/check_blocks.log; \
-	echo "check: signoff/blocks.toml took $$(( $$(date +%s) - blocks_began )) s, from $$(( blocks_began - began )) s into the check"; \
-	[ $$spec_status -eq 0 ] && [ $$blocks_status -eq 0 ]
+	@rm -rf build/signoff/boostfold
+	@began=$$(date +%s); status=0; signoff run signoff/boostfold.toml || status=$$?; \
+	echo "check: signoff/boostfold.toml took $$(( $$(date +%s) - began )) s"; [ $$status -eq 0 ]
 	@echo "signoff/pending:"; cat signoff/pending
 
 # reset test in Icarus, on the RTL and on the synthesised netlist
@@ -109,33 +97,33 @@ plots:
 
 # whole channel with the input still flowing at the end capture (recorded, not in CI)
 channel-flowing: all
-	signoff sim signoff/blocks.toml channel_flowing --corner tt --out build/run/channel_flowing
+	signoff sim benches/long.toml channel_flowing --corner tt --out build/run/channel_flowing
 
 # whole channel at tt with 0.55 uA, a train of 15 fC pulses and 2 pC at 1.2 uA (recorded, not in CI)
 channel-waveforms: all
-	signoff sim signoff/blocks.toml channel_current --corner tt --out build/run/channel_current
-	signoff sim signoff/blocks.toml channel_pulses --corner tt --out build/run/channel_pulses
-	signoff sim signoff/blocks.toml channel_fast --corner tt --out build/run/channel_fast
+	signoff sim benches/long.toml channel_current --corner tt --out build/run/channel_current
+	signoff sim benches/long.toml channel_pulses --corner tt --out build/run/channel_pulses
+	signoff sim benches/long.toml channel_fast --corner tt --out build/run/channel_fast
 
 # whole channel at tt with 6.5 pC at 0.5 uA, past the counter's wrap (recorded, not in CI)
 channel-range: all
-	signoff sim signoff/blocks.toml channel_range --corner tt --out build/run/channel_range
+	signoff sim benches/long.toml channel_range --corner tt --out build/run/channel_range
 
 # counter coupling from the two-copy deck at tt, and its numerical floor (recorded, not in CI)
 channel-coupling: all
-	signoff sim signoff/blocks.toml channel_coupling --corner tt --out build/run/channel_coupling
+	signoff sim benches/long.toml channel_coupling --corner tt --out build/run/channel_coupling
 
-# the window with the coupling deck beside it at one corner (recorded, not in CI)
+# the window and then the coupling deck at its fold phases, at one corner (recorded, not in CI)
 CORNER ?= tt
 channel-window-coupling: all
-	signoff sim signoff/blocks.toml channel_window_coupling --corner $(CORNER) --out build/run/channel_window_coupling_$(CORNER)
+	signoff sim benches/long.toml channel_window_coupling --corner $(CORNER) --out build/run/channel_window_coupling_$(CORNER)
 
 channel-coupling-floor: all
-	signoff sim signoff/blocks.toml channel_coupling_floor --corner tt --out build/run/channel_coupling_floor
+	signoff sim benches/long.toml channel_coupling_floor --corner tt --out build/run/channel_coupling_floor
 
 # the restart from a saved state against a run without one: the clean case at tt (not in CI)
 channel-restart: all
-	signoff sim signoff/blocks.toml channel_restart --corner tt --out build/run/channel_restart
+	signoff sim benches/long.toml channel_restart --corner tt --out build/run/channel_restart
 
 # the kit's PSP103 with a report of every evaluation off the rails, for diagnosis only
 psp-diagnostic:

@@ -199,10 +199,13 @@ CASES = {
     "restart": {"clean": {"package": 0}, "clean_restarted": {"package": 0, "restart_at": "3.3u"}},
     "window_coupling": {"package": {"package": 1}},
 }
-# cases that also run the two-copy coupling deck, on a core of its own
-# The window case leaves it out: beside the four corners' long runs it slowed CI's channel phase by
-# about 1.35 to 1.4 times, past CI's time.
+# cases that run the two-copy coupling deck after the long run, with the long run's fold phases
+# The window case leaves it out: at the resolution that its row needs the deck costs more than
+# CI's time allows.
 COUPLING_CASES = ("window_coupling",)
+# The deck's charge pulse crosses VRC about 1.7 ns after it starts, and the comparator answers its
+# steep ramp about 1.5 ns sooner than the window's 5 mV/ns one.
+PULSE_TO_CROSSING = 0.2e-9
 CLOCK_PERIOD = 50e-9
 # The ADC's previous sample steps here, after the base capture's handshake, which ends about 1.6 us
 # into the window, and before the earliest end capture of the cases (the fast one, from 3.47 us).
@@ -557,6 +560,24 @@ def long_run(folder, name, header, netlist, values):
     raise BenchError(f"channel_{name} stopped {len(stops)} times, more than {max_restarts} restarts")
 
 
+def fold_timing(waves, values):
+    """Ends of the window's folds, and the delay from a charge pulse to its fold's end that puts a
+    deck's fold at the same phase: the window's VRC crossing to fold end, plus PULSE_TO_CROSSING."""
+    time, mid = waves["time"], values["logic_high"] / 2
+    fold, out = waves["xchan.fold"], waves["xchan.out"]
+    ends = [time[k] for k in range(1, len(time)) if fold[k - 1] > mid >= fold[k]
+            and values["t_base"] < time[k] < values["t_end"]]
+    crossings = [time[k] for k in range(1, len(time)) if out[k - 1] < 0.675 <= out[k]]
+    delays = []
+    for end in ends:
+        before = [moment for moment in crossings if end - 45e-9 < moment < end]
+        if before:
+            delays.append(end - before[-1])
+    if not delays:
+        raise BenchError("no fold of the window follows a VRC crossing")
+    return ends, sum(delays) / len(delays) + PULSE_TO_CROSSING
+
+
 def stitched(pieces):
     """One set of waveforms in the window's time from the pieces of a run."""
     waves = {}
@@ -616,13 +637,6 @@ def run_channel(args):
     print(f"cf_eff_ff = {spare['cf_eff_ff']:.4f}")
     print(f"qpkt_fc = {spare['qpkt_fc']:.4f}")
 
-    # coupling deck, meanwhile
-    coupling_run = None
-    if args.case in COUPLING_CASES:
-        import coupling
-        coupling_pool = ThreadPoolExecutor(max_workers=1)
-        coupling_run = coupling_pool.submit(coupling.coupling_parts, folder, header, netlist, cf_eff, qpkt)
-
     results, failures = {}, []
     for name, future in long_runs.items():
         try:
@@ -638,7 +652,10 @@ def run_channel(args):
         print(f"channel: {name} stops (us): {', '.join(f'{stop:.4f}' for stop in [s * 1e6 for s in stops]) or 'none'};"
               f" restarts from (us): {', '.join(f'{moment:.4f}' for moment in [m * 1e6 for m in restarts]) or 'none'}")
         try:
-            values = measure(stitched(pieces))
+            waves = stitched(pieces)
+            values = measure(waves)
+            if args.case in COUPLING_CASES:
+                values["fold_ends"], values["fold_delay"] = fold_timing(waves, values)
             values["count"] = decode_count([values[f"bit{index}"] for index in range(8)], values["bit_overflow"],
                                            values["logic_high"])
         except BenchError as error:
@@ -687,19 +704,24 @@ def run_channel(args):
     if all("q_rec" in results.get(name, {}) for name in ("clean", "clean_restarted")):
         print(f"restart_shift_fc = {abs(results['clean']['q_rec'] - results['clean_restarted']['q_rec']) * 1e15:.5f}")
 
-    # The coupling deck's events are summed over the long run's window.
-    if coupling_run is not None:
+    # Run the coupling deck after the long run, at the phases of its folds, and sum its events
+    # over the long run's window.
+    if args.case in COUPLING_CASES:
+        import coupling
         try:
-            parts, cost = coupling_run.result()
             if "package" not in results:
-                raise coupling.BenchError("the long run gave no window to sum the events over")
+                raise BenchError("the long run gave no window to sum the events over")
             window = results["package"]
             periods = round((window["t_end"] - window["t_base"]) / CLOCK_PERIOD)
+            phases = coupling.fold_phases(window["fold_ends"])
+            print(f"channel: coupling deck at fold phases (ns) {', '.join(f'{p * 1e9:.2f}' for p in phases)}, "
+                  f"{window['fold_delay'] * 1e9:.2f} ns from pulse to fold end", flush=True)
+            parts, cost = coupling.coupling_parts(folder / "coupling", header, netlist, cf_eff, qpkt, phases,
+                                                  window["fold_delay"])
             coupling.print_parts(parts, cost, window["count"], periods)
-        except coupling.BenchError as error:
+        except BenchError as error:
             failures.append(f"coupling: {error}")
             print(f"channel: coupling: {error}", flush=True)
-        coupling_pool.shutdown()
     print(f"channel_wall_s = {time.time() - began:.1f}")
     if failures:
         raise BenchError("; ".join(failures))
