@@ -12,7 +12,7 @@ Crossing corners
 
 The corners are defined in ``benches/crossings.toml``, which lives outside ``signoff/`` so that
 CI does not run it. It carries the library, the short benches and the block rows of
-``signoff/blocks.toml`` unchanged, plus the start-up bench and its rows.
+the block configuration as they were at commit 4ffabef, plus the start-up bench and its rows.
 
 .. list-table::
    :header-rows: 1
@@ -302,9 +302,13 @@ distance in percent. It also times the OTA branch and the core and residue suppl
 their settled values, from the start of the ramp, and reads the highest of phi2, fold and hold
 once the supply is above 0.75 of its level.
 
+The bench and its rows are part of ``signoff/boostfold.toml``, so CI runs it at every corner.
 Run it at one corner with::
 
-    signoff sim benches/startup.toml startup --corner ss_cold -j 1 --out build/run/crossings/startup_ss_cold
+    signoff sim signoff/boostfold.toml startup --corner ss_cold -j 1 --out build/run/startup_ss_cold
+
+The figures at the CI corners below were made by the same bench and rows in a configuration of
+their own (``benches/startup.toml`` at commit 76862d4), before the rows joined it.
 
 The figures below come from commit 76862d4 at the CI corners and from commit 739331d at the
 crossings. Where the two ramps differ, the worse is shown, and a row that joins several figures

@@ -73,6 +73,12 @@ Hold-switch dummy coupled VDDA into the hold node
    The dummy is on while holding, with its gate at VDDA (16 uV for 10 mV of ripple). The hold
    drivers run from a filtered rail (vinv).
 
+Slow bias after power-up
+   The mirror gate sits behind about 0.9 MOhm of rhigh and 2 pF, so after a 1 us supply ramp
+   the buffer's supply current needs 20.8 us to come within 1 % at ss_cold (start-up bench,
+   commit 76862d4). The start-up bench reads 40 us after the ramp, and a first window must start
+   about 25 us after the supply is up.
+
 ota
 ---
 
@@ -95,6 +101,16 @@ Output-shorted transconductance only 80 % of the pair's
 A0 of 54 dB at 0.74 V, ss_hot
    The PMOS cascode sat at its saturation edge. It is 40 um wide with its bias diode shifted,
    which gives 60.7 dB.
+
+Gain under its budget at every corner (open)
+   The ota bench reads 71.2 dB at tt, 60.7 dB at ss_hot, 66.7 dB at ss_cold and 73.8 dB at
+   ff_cold against 78 dB, smallest at an end of the 0.40 to 0.74 V span (runs of commit e7f3db4).
+   The open item had named ss_hot alone. Not fixed yet.
+
+Transconductance under its budget fast and hot at the low supply (open)
+   At ff, 1.08 V, 70 C the ota bench reads 0.981 mS against 1.0 mS (crossing run of commit
+   e7f3db4). The tail current is set by IBIAS, and heat lowers the gm it gives, as at ss_hot
+   (0.941 mS). Not fixed yet.
 
 core
 ----
@@ -401,6 +417,21 @@ Coupling deck beside the long runs slowed CI
    about 1.35 to 1.4 times slower than with four runs (the tt run's first stop came 23 minutes in,
    against 17 in the CI run of commit c1d77a0), which would take CI past its 120 minutes. The
    deck now runs outside CI, in the window_coupling case (make channel-window-coupling).
+
+ff_cold counts 89 against an ideal 88
+   The long run at ff_cold counts 89 folds where the ideal count is 88 (fresh-clone CI runs of
+   commits c1d77a0 and bc248cd), and still reconstructs 2 pC within 0.17 %. The ideal count is
+   1 + floor((Q - Cf_eff (VRC - V_base)) / Qpkt). With the corner's 90.615 fF and 22.664 fC from
+   the packet bench and a base level of 0.5508 V (design run of 2026-12-24 at ff_cold on commit
+   4ffabef), 2004.95 fC gives 87.97 packets above the first fold, so the window ends 0.7 fC, 8 mV
+   at the output, below a count boundary. The plan's margin of at least 7 fC from a boundary was
+   computed with the nominal 22.5 fC packet. A comparator that fires 8 mV early, or a packet
+   0.01 fC smaller while the window folds than on the spare core, adds the 89th fold, and the
+   residue then reads one packet lower, which is why the reconstruction stays right. The count
+   error of one fold is the row's limit, so this corner meets it with no margin. No circuit was
+   changed for it, because the count itself is right for the threshold the channel has. A
+   window whose charge ends mid-way between boundaries at every corner would need another
+   injected charge than the specification's 2 pC.
 
 Long run gave no count above the residue curve
    At 2 pC and 1.2 uA the output rails and the end residue (0.941 V) lies beyond the measured
