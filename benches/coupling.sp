@@ -158,7 +158,8 @@ cout11_2 sample_req2 0 10f
 
 * Run gear at reltol 1e-5, a hundred times tighter than the long runs: at 1e-4 the copies'
 * difference after a fold scatters by about 0.002 fC, which over 80 folds is the size of the limit.
-.option method=gear
+* Go to source stepping without gmin stepping, which fails on two whole channels at ss_cold.
+.option method=gear gminsteps=0
 .tran 0.1n {t_stop} 0 {t_max}
 
 .control

@@ -433,6 +433,22 @@ ff_cold counts 89 against an ideal 88
    window whose charge ends mid-way between boundaries at every corner would need another
    injected charge than the specification's 2 pC.
 
+Coupling deck's reference charged the counter with the analog's own fold current
+   The two-copy deck's reference copy had its logic supply and ground ideal, so the difference
+   of the two outputs held the analog blocks' own fold current through the 0.5 Ohm and 1 nH as
+   well as the counter's. A review copy with the reference's analog ground on its own package
+   path read 0.214 fC at ff_cold against 0.514 fC (design review, finding 32). Both copies are
+   now the same channel on the same package path and decoupling. In the reference the counter's
+   fold pin is tied to VSS and the fold net carries the 37.3 fF of the 13 logic pins it drives
+   (their Liberty capacitance), and its clock stops after the base readout, so only the counter
+   and the synchroniser's clock differ between the copies.
+
+Coupling deck's operating point failed at ss_cold
+   The deck's 15 ns start run, which writes its nodesets, failed gmin stepping and source
+   stepping at ss_cold with both copies on the package path (design run of 2026-12-24 on commit
+   12c9e6a) and the run gave no figure. The start run now goes to source stepping without gmin
+   stepping at reltol 1e-3, as the channel bench's own start run does.
+
 Long run gave no count above the residue curve
    At 2 pC and 1.2 uA the output rails and the end residue (0.941 V) lies beyond the measured
    residue curve, so the bench raised before it printed the count or the flags. It now prints

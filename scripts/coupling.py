@@ -422,7 +422,7 @@ def prepare(folder, header, netlist, cf_eff, q_packet, phases, fold_delay):
     t_off = t_slow + CLOCK_PERIOD * math.ceil((times[-1] + fold_delay + 2 * GUARD - t_slow) / CLOCK_PERIOD) + 35e-9
     overrides = {"t_integrate_off": f"{t_off:.9g}", "t_stop": f"{t_off + END_REQUEST_SPAN:.9g}"}
     if not (folder / "coupling_nodesets.spice").exists():
-        columns, _, _ = run_deck(folder, "coupling_start", header, netlist, {"t_stop": "15n"},
+        columns, _, _ = run_deck(folder, "coupling_start", header, netlist, {"t_stop": "15n", "reltol": "1e-3"},
                                  {**base, "PULSES": "coupling_pulses.spice", "STATE": "coupling_empty.spice",
                                   "SAVE": "coupling_empty.spice"})
         nodes = [name for name in columns if name != "time" and "#" not in name and name not in SOURCE_NODES
