@@ -3,9 +3,10 @@
 .include phase_gen_reset_state.spice
 .include adc.spice
 
-.param i_in=0.5u i_leak=1n q_known=10f t_known=500n t_fold=800n t_stop=1.75u
+.param i_in=0.5u i_leak=1n q_known=10f t_lower=400n t_known=500n t_fold=800n t_stop=1.5u
 
 .csparam vmid={vdd/2}
+.csparam t_input={t_fold}
 * supplies, references and bias
 .include supplies.spice
 
@@ -13,6 +14,12 @@
 cdet sum 0 2p
 ileak sum 0 {i_leak}
 iknown sum 0 pwl(0 0 {t_known} 0 {t_known+1n} {i_in} {t_known+q_known/i_in} {i_in} {t_known+q_known/i_in+1n} 0)
+
+* lower the output by half the known charge first
+* The known step then spans the reset level and ends about 65 mV under VRC at bcs (Cf about
+* 90 fF), far beyond any comparator offset. From the reset level it ended about 10 mV under VRC
+* there, and a fold inside the measurement read as a negative ratio.
+ilower 0 sum pwl(0 0 {t_lower} 0 {t_lower+1n} {i_in} {t_lower+q_known/2/i_in} {i_in} {t_lower+q_known/2/i_in+1n} 0)
 iin sum 0 pwl(0 0 {t_fold} 0 {t_fold+1n} {i_in})
 
 * integrator reset until 300 ns, no capture
@@ -34,12 +41,25 @@ xadc res vss vss vss adc_sampler vmid={vdd/2}
 * Second-order gear stopped with 'timestep too small' in some mismatch samples while folding,
 * so the packet runs with backward Euler.
 .option maxord=1
+
+* go to source stepping without gmin stepping
+* In ff_cold sample 3 the first Newton iterate ran to NaN, gmin stepping stalled near 0.6 uS, and
+* the source stepping that followed from that state stalled at 10 % of the supplies. Source
+* stepping alone solves it in about 1,100 iterations.
+.option gminsteps=0
 .tran 1n {t_stop}
 .save v(out) v(fold)
 
 .control
 set num_threads=1
 run
+
+* check that no fold came before the input current
+meas tran fold_early max v(fold) from=300n to=$&t_input
+if fold_early > vmid
+  echo "packet: a fold came before the input current, so the charge gain is void"
+  quit 1
+end
 
 * charge gain from the known charge, before any fold
 meas tran v_known0 find v(out) at=480n
@@ -49,14 +69,18 @@ let cf_eff_ff = q_step / (v_known1 - v_known0) * 1e15
 
 * packet from the fold period in steady state: between two falling edges of fold ten
 * folds apart the output returns to the same state, so ten packets equal the input charge
-meas tran t_fold5 when v(fold)=$&vmid fall=5
-meas tran t_fold15 when v(fold)=$&vmid fall=15
-let period_ns = (t_fold15 - t_fold5) / 10 * 1e9
-let qpkt_fc = (0.5u + 1n) * (t_fold15 - t_fold5) / 10 * 1e15
+* The window starts at the second fold, which is already in steady state (folds 2 to 12 and
+* 5 to 15 agreed within 0.004 % at ff_cold), so the run stops one period after the twelfth fold
+* at wcs.
+meas tran t_fold_first when v(fold)=$&vmid fall=2
+meas tran t_fold_last when v(fold)=$&vmid fall=12
+let period_ns = (t_fold_last - t_fold_first) / 10 * 1e9
+let qpkt_fc = (0.5u + 1n) * (t_fold_last - t_fold_first) / 10 * 1e15
 let ratio_v = qpkt_fc / cf_eff_ff
-meas tran out_max max v(out) from=$&t_fold5 to=$&t_fold15
-meas tran out_min min v(out) from=$&t_fold5 to=$&t_fold15
-print cf_eff_ff qpkt_fc period_ns ratio_v out_max out_min
+meas tran out_max max v(out) from=$&t_fold_first to=$&t_fold_last
+meas tran out_min min v(out) from=$&t_fold_first to=$&t_fold_last
+print cf_eff_ff qpkt_fc period_ns ratio_v out_max out_min v_known0 v_known1
+rusage totcputime
 wrdata packet_wave.txt v(out) v(fold)
 .endc
 .end
