@@ -42,11 +42,6 @@ xadc res vss vss vss adc_sampler vmid={vdd/2}
 * so the packet runs with backward Euler.
 .option maxord=1
 
-* go to source stepping without gmin stepping
-* In ff_cold sample 3 the first Newton iterate ran to NaN, gmin stepping stalled near 0.6 uS, and
-* the source stepping that followed from that state stalled at 10 % of the supplies. Source
-* stepping alone solves it in about 1,100 iterations.
-.option gminsteps=0
 .tran 1n {t_stop}
 .save v(out) v(fold)
 

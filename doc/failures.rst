@@ -482,6 +482,22 @@ Packet 2 % low at ff_cold
    NMOS only with no dummies, since its charge is taken back anyway.
 
 Known-charge step folds at bcs
-   At bcs (Cf about 90 fF) the packet bench's 10 fC known charge lifts the output to about 10 mV
-   under VRC, so comparator offset in some mismatch samples fires a fold inside the measurement
-   window and the ratio reads negative. Not fixed yet (a smaller known charge would avoid it).
+   At bcs (Cf about 90 fF) the packet bench's 10 fC known charge lifted the output to about 10 mV
+   under VRC, so comparator offset fired a fold inside the measurement in ff_cold sample 9, which
+   read -0.297 V (fresh-clone CI run of commit bc248cd). The bench now lowers the output by 5 fC
+   before the known step, which then ends about 66 mV under VRC at bcs, and it stops with an error
+   if a fold comes before the input current. Sample 9 reads 0.24945 V (packet bench, ff_cold,
+   design run of 2026-12-24 on commit 5f57ece). The fold window is now folds 2 to 12, and folds
+   2 to 12, 3 to 13 and 5 to 15 gave 0.249454, 0.249455 and 0.249463 V in that sample.
+
+Packet samples fail their operating point (open)
+   Seeds 3 and 10 fail the operating point at ff_cold (fresh-clone CI run of commit bc248cd) and,
+   under source stepping alone, at tt too. With a diagnostic PSP103 build the first Newton
+   iterate of ff_cold sample 10 drives the bias block's diode and cascode gates to about 118 V
+   and then every node to NaN, because the nodesets cover only phase_gen. Gmin stepping stalls
+   near 0.56 uS, and source stepping stalls at about 10 % of the supplies. Source stepping alone
+   (gminsteps=0) solved ff_cold sample 3 but failed ff_cold sample 10, tt samples 3 and 10 and
+   ss_cold samples 1, 5 and 8, which gmin stepping had solved, so it was taken out again. Source
+   stepping with rshunt=1e12, KLU, and no nodesets at all did not solve ff_cold sample 10 either
+   (design runs of 2026-12-24 on commit 5f57ece). Not fixed yet.
+

@@ -151,7 +151,7 @@ The power bench takes 94 to 117 CPU-s at tt (2,813 timepoints), within its 10 CP
 
 CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). The fresh-clone CI run of commit bc248cd took 4,737 s in all, with nothing else on the machine: 4,735 s for the specification's configuration, and 3,704 s for the block configuration, which started 1,031 s in, beside the long runs. The packet bench ran first, for about 17 minutes, and the ff_cold long run then set the critical path at about 62 minutes. The run of commit c1d77a0 before the capture rework took 5,584 s, with the block configuration after the other one. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. With the coupling deck beside each long run, its long runs took about 1.35 to 1.4 times as long and CI took longer than this session could wait, so the deck was taken out of CI again (fresh-clone CI run of commit 33a62fd, stopped unfinished).
 
-The block budgets of the plan and the cases of the design review are rows of `signoff/blocks.toml`. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at the top of the output span (60.7 dB at ss_hot against 78 dB), and the capture near a fold at 50 nA (see Captures). Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.52 % at every corner (capture_windows bench, fresh-clone CI run of commit bc248cd). `signoff/pending` lists every open item with its reason.
+The block budgets of the plan, the cases of the design review and the start-up rows stand in `signoff/boostfold.toml` beside the specification's rows, so that one scheduler keeps every bench on the machine's cores and every bench runs once. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at an end of the output span (71.2 dB at tt and 60.7 dB at ss_hot against 78 dB), and the capture near a fold at 50 nA (see Captures). The start-up bench ramps VDDA, the references and IBIAS from zero over 10 us and over 1 us, and 40 us later every bias, cascode, replica and booster node of the bias block, the OTA and the residue buffer is within 1 mV of its operating point at every corner (doc/crossings.rst). The residue buffer's bias is the slowest to settle, so a first window must start about 25 us after the supply is up. Each block's shortest bench also ran once at the crossings of supply, temperature and process (doc/crossings.rst, `benches/crossings.toml`), where every row but the OTA's gain and gm is met. Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.52 % at every corner (capture_windows bench, fresh-clone CI run of commit bc248cd). `signoff/pending` lists every open item with its reason.
 
 ## Using it
 
@@ -161,11 +161,11 @@ The main job runs the whole channel with 2 pC at 0.5 uA at the typical corner on
 
     make channel
 
-The tests build everything from source, run the project's own tests, sign off both configurations and print the open items. The block configuration starts once the channel bench's long runs have started, on four cores at lower priority, because those runs leave half the cores idle for most of an hour, and its report is printed after the specification's. Each configuration prints its wall time:
+The tests build everything from source, run the project's own tests, sign off the configuration and print the open items and the wall time:
 
     make check
 
-The longer runs are make targets outside CI. Each takes one to four CPU hours at tt:
+The longer runs are make targets outside CI, in `benches/long.toml`. Each takes one to four CPU hours at tt:
 
 | target | what it runs |
 |---|---|
@@ -174,8 +174,8 @@ The longer runs are make targets outside CI. Each takes one to four CPU hours at
 | `make channel-waveforms` | the whole channel at 0.55 uA, with 67 pulses of 15 fC every 60 ns, and with 2 pC at 1.2 uA, above the fold rate |
 | `make channel-range` | 6.5 pC at 0.5 uA, 260 folds with OVERFLOW as the ninth bit |
 | `make channel-coupling` | the two-copy coupling deck at tt; prints `coupling_fc` and its parts |
-| `make channel-window-coupling CORNER=ss_hot` | the window's long run with the coupling deck beside it, at one corner; prints the window's figures and `coupling_fc` summed over its count |
-| `make channel-coupling-floor` | the same deck as is, at half the maximum step, at reltol 1e-5 and with the supplies swapped; prints `coupling_floor_fc`, the spread |
+| `make channel-window-coupling CORNER=ss_hot` | the window's long run and then the coupling deck at its fold phases, at one corner; prints the window's figures and `coupling_fc` summed over its count |
+| `make channel-coupling-floor` | the same deck as is, at half the maximum step, at reltol 1e-6 and with the copies' roles swapped; prints `coupling_floor_fc`, the spread |
 | `make channel-restart` | the clean case with and without one restart at a quiet moment before 3.3 us; prints `restart_shift_fc` |
 | `make psp-diagnostic` | builds the kit's PSP103 with a report of every evaluation whose terminals leave the rails, for diagnosing a stopped run (never for sign-off) |
 
@@ -209,7 +209,8 @@ The chip's ADC connects its 2 pF sampling capacitor to RES from SAMPLE_REQ until
 | xschem/ | leaf cells: bias, ota, tgate, tgate_reset, reset_driver, phase_driver, comparator, phase_gen, residue_buffer |
 | spice/ | hand-written core and channel above the leaf cells |
 | rtl/, tb/ | fold logic and its Icarus testbench |
-| benches/ | ngspice decks; `scripts/channel_bench.py` runs the whole-channel bench |
-| signoff/ | `boostfold.toml` (the specification's rows, with the locked limits), `blocks.toml` (block budgets of the plan and review cases), `pending` |
+| benches/ | ngspice decks; `scripts/channel_bench.py` runs the whole-channel bench and `scripts/coupling.py` the coupling deck |
+| signoff/ | `boostfold.toml` (the specification's rows with the locked limits, the plan's block budgets, the review cases and the start-up rows), `pending` |
+| benches/ | also `long.toml`, the whole-channel runs outside CI, and `crossings.toml`, the crossing corners |
 | doc/ | design review table and design failures |
 | tests/ | tests of the project's own scripts; inputs in tests/cases/ |
