@@ -26,7 +26,7 @@ rlow low_src low 200
 * close the reset switch in copy a
 cdeta suma vss 2p
 ideta suma vss 1n
-xa vdda vss vrefa vprea suma ampa outa iba high high low core_body
+xa vdda vdda vdda vss vrefa vprea suma ampa outa iba high high low core_body
 cloada outa vss 0.15p
 vprobea ampa outa dc 0 ac 0
 iprobea 0 ampa dc 0 ac 0
@@ -35,7 +35,7 @@ iprobea 0 ampa dc 0 ac 0
 * The inductor gives the summing node a DC path that only the operating point sees.
 cdetb sumb vss 2p
 idetb sumb vss 1n
-xb vdda vss vrefb vpreb sumb ampb outb ibb low high low core_body
+xb vdda vdda vdda vss vrefb vpreb sumb ampb outb ibb low high low core_body
 cloadb outb vss 0.15p
 lpath outb sumb 1e12
 vprobeb ampb outb dc 0 ac 0

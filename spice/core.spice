@@ -1,14 +1,16 @@
 * boostfold integrator core
 
 .subckt core VDDA VSS VREF VPRE sum out ib rst phi1 phi2
-xbody VDDA VSS VREF VPRE sum out out ib rst phi1 phi2 core_body
+xbody VDDA VDDA VDDA VSS VREF VPRE sum out out ib rst phi1 phi2 core_body
 .ends core
 
-* The OTA output has its own pin (amp) so that the loop bench can open the loop there.
-.subckt core_body VDDA VSS VREF VPRE sum amp out ib rst phi1 phi2
+* The OTA output has its own pin (amp) so that the loop bench can open the loop there, and the
+* OTA (VOTA) and the quiet rail's filter (VQUIET) have supply pins of their own so that the ripple
+* bench can give each a clean supply in turn. Every other user ties them to VDDA.
+.subckt core_body VDDA VOTA VQUIET VSS VREF VPRE sum amp out ib rst phi1 phi2
 
 * build the integrator
-xota VDDA VSS VREF sum amp ib ota
+xota VOTA VSS VREF sum amp ib ota
 xcf1 sum out cap_cmim w=5.72u l=5.72u
 xcf2 sum out cap_cmim w=5.72u l=5.72u
 
@@ -31,7 +33,7 @@ xbot_pre bottom VPRE bot2 VDDA VSS tgate
 * filter the rail for switches on the summing node
 * RC = 2 us keeps 20 dB at 1 MHz at the bcs corner. The switch drivers draw about 0.7 uA
 * from it while folding at 0.5 uA, so the rail sits about 70 mV low then.
-xrfilt VDDA vnw VSS rppd w=0.5u l=194u b=0
+xrfilt VQUIET vnw VSS rppd w=0.5u l=194u b=0
 xcfilt vnw VSS cap_cmim w=115.4u l=115.4u
 
 * buffer reset and phases
