@@ -142,6 +142,5 @@ print out_ref_min out_ref_max ripple_gres ripple_cf_ff ripple_core_fc
 print share_ota_0 share_ota_90 share_quiet_0 share_quiet_90 share_bias_0 share_bias_90 share_res_0 share_res_90 rest_0 rest_90
 print ripple_ota_fc ripple_quiet_rail_fc ripple_bias_fc ripple_residue_fc ripple_rest_fc
 print ripple_0_fc ripple_90_fc ripple_fc
-rusage totaltime
 .endc
 .end
