@@ -331,3 +331,61 @@ plan was read.
      - unit tests of the restart; 2 pC at 1.2 uA ran to its end through five restarts; ``make
        channel-range`` (6.5 pC at 0.5 uA) ran to its end through 12 restarts, 260 folds against
        an ideal 260 (README)
+
+Findings of the review of the channel-in-CI and capture work
+------------------------------------------------------------
+
+The pending list, CI and the channel, capture and coupling benches were read, capture_flowing at
+tt and the ff_cold window with its coupling deck were run again, and copies of the coupling deck
+were run with one change each. The revised plan (Counter coupling, CPU) was then read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 31
+     - At reltol 1e-4 the deck's folds scatter by 0.0015 to 0.0023 fC, so eight folds leave about
+       0.05 fC of uncertainty on an 80-fold window, the size of the limit, and no figure within
+       its uncertainty decides an upper limit.
+     - counter_coupling undecidable
+     - coupling_fc is the magnitude of the sum plus twice its uncertainty (the fold fit's
+       residual over the square root of the folds fitted, times the window's folds). The deck
+       fits twelve folds and runs at reltol 1e-5.
+     - @COVER31@
+   * - 32
+     - The deck's reference copy had an ideal logic supply and ground, so the difference held the
+       analog blocks' own fold current through the package path.
+     - coupling_fc wrong either way by up to the allowance
+     - Both copies are the same channel on the same package path and decoupling. The reference's
+       counter fold pin is tied idle with its 37.3 fF load in place, and its clock stops after
+       the base readout, which both copies take.
+     - ``benches/coupling.sp`` and ``scripts/coupling.py`` (unit tests of the reference netlist's
+       pin load and of the events); @COVER32@
+   * - 33
+     - The deck's folds met the clock at one phase, while the window's folds cover every phase at
+       ss and ff and a band of about one nanosecond at tt.
+     - counter_coupling at ff_cold, and the tt figure's phase
+     - The deck places its twelve folds at the evenly spaced quantiles of the window's fold
+       phases. The window_coupling case takes them and the pulse-to-fold delay from its own long
+       run.
+     - each deck run prints every fold's phase against its target and the mean offset; @COVER33@
+   * - 34
+     - CI took 79 of its 100 minutes with loop, noise and ripple in both configurations and
+       twelve ngspice processes on eight cores beside the long runs.
+     - CI over its time
+     - Every bench runs once, in one configuration, so one scheduler keeps the job count at the
+       machine's cores. The packet bench stops after twelve folds. The deck stays a make target,
+       because at reltol 1e-5 it costs more than CI's time.
+     - ``.ci/run``'s wall time and the README's CPU table; @COVER34@
+   * - 35
+     - A deck inside the channel bench that stops or runs out of time makes the command fail,
+       and the corner loses its met count, reconstruction and agreement rows.
+     - CI red on met rows
+     - The deck is not in the CI bench. In the window_coupling case it runs after the long run,
+       whose figures are printed before it starts.
+     - ``make channel-window-coupling``; pending row ``counter_coupling``

@@ -112,6 +112,25 @@ Transconductance under its budget fast and hot at the low supply (open)
    e7f3db4). The tail current is set by IBIAS, and heat lowers the gm it gives, as at ss_hot
    (0.941 mS). Not fixed yet.
 
+Supply ripple through the input pair's drains (open)
+   The ripple bench gives each path a clean supply in turn. The OTA carries 0.15 to 0.41 fC of
+   the 0.16 to 0.42 fC figure, and the quiet rail of the summing-node switches only 0.004 to
+   0.008 fC, the bias 0.009 to 0.013 fC and the residue path 0.010 to 0.013 fC (design runs of
+   2026-12-24 on commit d1e3e88, all four corners). The folding nodes follow VDDA, and through
+   the input cascode's low gm ro, the bleed sources' bias and the shared cascode bias the input
+   pair's drains move by 0.18 V/V (tt) to 0.42 V/V (ss_hot), which the gate-drain overlap of the
+   input pair (about 55 fF) puts on the summing node. A booster on each input cascode (an NMOS
+   of 8u/0.5u with a PMOS load, the two outputs tied by 0.5 pF of cap_cmim) brought the figure
+   to 0.017 to 0.021 fC at every corner and the gm at ss_hot to 1.025 mS. Without the 0.5 pF the
+   reset-mode phase margin fell to 60.0 degrees at tt. With it the boosters' differential mode
+   settles with a time constant of about 45 ns, so the core bench's fold steps settle over several
+   periods (step spread 0.216 mV against 0.020 mV, step 0.2528 V against 0.2491 V, tt), and with
+   0.13 pF the tail stays inside each period (step 0.2563 V). The circuit keeps its unboosted
+   cascodes, because the tail would move the packet with the fold rate and was not run through
+   the capture and channel benches (design runs of 2026-12-24 on commit bd0c634 of the work that
+   tried it). A booster fast enough needs about three times its current, about 4 uA, against
+   3.56 uW of power margin.
+
 core
 ----
 
