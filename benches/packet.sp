@@ -1,6 +1,7 @@
 * fold packet over Cf at 0.5 uA, mid-span
 .include ../spice/core.spice
 .include phase_gen_reset_state.spice
+.include bias_state.spice
 .include adc.spice
 
 .param i_in=0.5u i_leak=1n q_known=10f t_lower=400n t_known=500n t_fold=800n t_stop=1.5u
