@@ -356,7 +356,7 @@ were run with one change each. The revised plan (Counter coupling, CPU) was then
      - coupling_fc is the magnitude of the sum plus twice its uncertainty (the fold fit's
        residual over the square root of the folds fitted, times the window's folds). The deck
        fits twelve folds and runs at reltol 1e-5.
-     - @COVER31@
+     - first deck runs at all four corners gave no figure (design runs of 2026-12-24); pending row ``counter_coupling``
    * - 32
      - The deck's reference copy had an ideal logic supply and ground, so the difference held the
        analog blocks' own fold current through the package path.
@@ -365,7 +365,7 @@ were run with one change each. The revised plan (Counter coupling, CPU) was then
        counter fold pin is tied idle with its 37.3 fF load in place, and its clock stops after
        the base readout, which both copies take.
      - ``benches/coupling.sp`` and ``scripts/coupling.py`` (unit tests of the reference netlist's
-       pin load and of the events); @COVER32@
+       pin load and of the events)
    * - 33
      - The deck's folds met the clock at one phase, while the window's folds cover every phase at
        ss and ff and a band of about one nanosecond at tt.
@@ -373,7 +373,7 @@ were run with one change each. The revised plan (Counter coupling, CPU) was then
      - The deck places its twelve folds at the evenly spaced quantiles of the window's fold
        phases. The window_coupling case takes them and the pulse-to-fold delay from its own long
        run.
-     - each deck run prints every fold's phase against its target and the mean offset; @COVER33@
+     - each deck run prints every fold's phase against its target and the mean offset
    * - 34
      - CI took 79 of its 100 minutes with loop, noise and ripple in both configurations and
        twelve ngspice processes on eight cores beside the long runs.
@@ -381,7 +381,7 @@ were run with one change each. The revised plan (Counter coupling, CPU) was then
      - Every bench runs once, in one configuration, so one scheduler keeps the job count at the
        machine's cores. The packet bench stops after twelve folds. The deck stays a make target,
        because at reltol 1e-5 it costs more than CI's time.
-     - ``.ci/run``'s wall time and the README's CPU table; @COVER34@
+     - ``.ci/run``'s wall time and the README's CPU table (the fresh-clone CI run of this arrangement was not run to its end)
    * - 35
      - A deck inside the channel bench that stops or runs out of time makes the command fail,
        and the corner loses its met count, reconstruction and agreement rows.
