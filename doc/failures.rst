@@ -468,6 +468,15 @@ Coupling deck's operating point failed at ss_cold
    12c9e6a) and the run gave no figure. The start run now goes to source stepping without gmin
    stepping at reltol 1e-3, as the channel bench's own start run does.
 
+Coupling deck's pulses carried 90 % of their charge
+   The revised deck's first runs at all four corners saw 11 folds for 12 charge pulses and gave no
+   figure (design runs of 2026-12-24, commits dff24c0 and 77a55c4). At tt the first fold left the
+   output at 0.441 V and the second pulse lifted it only to 0.667 V, under the comparator's
+   threshold, so it fired no fold, and every later fold started from above the span. Each pulse
+   was written with a flat top of 1.6 ns and edges of 0.2 ns for an amplitude of its charge over
+   2 ns, so it carried 1.8 ns of it. The flat top is now 1.8 ns, and a unit test integrates each
+   pulse. The fold ends that did come at tt sat about 0.5 ns before their target phases.
+
 Long run gave no count above the residue curve
    At 2 pC and 1.2 uA the output rails and the end residue (0.941 V) lies beyond the measured
    residue curve, so the bench raised before it printed the count or the flags. It now prints

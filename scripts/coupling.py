@@ -370,7 +370,7 @@ def pulse_lines(times, q_first, q_fold):
         charge = q_first if fold == 1 else q_fold
         for copy in (1, 2):
             lines.append(f"ifold{fold}_{copy} in{copy} 0 pulse(0 {charge / T_PULSE:.6g} {start:.9g} 0.2n 0.2n "
-                         f"{T_PULSE - 0.4e-9:.6g} 1)")
+                         f"{T_PULSE - 0.2e-9:.6g} 1)")
     return "\n".join(lines) + "\n"
 
 

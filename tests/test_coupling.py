@@ -178,6 +178,18 @@ class Phases(unittest.TestCase):
             coupling.pulse_times([10e-9, 60e-9, 70e-9, 80e-9], 27e-9, 424e-9, 650e-9)
 
 
+class PulseLines(unittest.TestCase):
+    def test_charge(self):
+        print("coupling test: charge of each pulse")
+        lines = coupling.pulse_lines([600e-9, 700e-9], 15e-15, 25e-15).splitlines()[1:]
+        self.assertEqual(len(lines), 4)
+        for line, charge in zip(lines, (15e-15, 15e-15, 25e-15, 25e-15)):
+            words = line.split("pulse(")[1].rstrip(")").split()
+            amplitude, rise, fall, width = float(words[1]), 0.2e-9, 0.2e-9, float(words[5])
+            self.assertEqual(words[3:5], ["0.2n", "0.2n"])
+            self.assertAlmostEqual(amplitude * (width + (rise + fall) / 2), charge, delta=charge * 1e-5)
+
+
 class Reference(unittest.TestCase):
     def test_pin_loads(self):
         print("coupling test: the reference copy's fold load")
