@@ -39,7 +39,7 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 | phase margin, integrating | >= 60 deg | 81.7 deg worst | ss_cold | fresh-clone CI runs of commits 20837f1 (2026-12-22) and 7cd0afc (2026-12-23) |
 | static power, idle channel with CLK running | <= 300 uW | 296.44 uW | tt | power bench, design run of 2026-12-23, commit 6eb9990 |
 | supply ripple, referred to the input | <= 0.05 fC | 0.158 to 0.419 fC (worst at ss_hot), unmet | all four | fresh-clone CI run of commit bc248cd (2026-12-24) |
-| change of the 2 pC from counter activity through the package path | <= 0.05 fC | 0.044 fC (tt), 0.125 fC (ss_hot), 0.045 fC (ss_cold), 0.568 fC (ff_cold), estimates by superposition whose numerical floor is not measured yet, unmet | all four | two-copy coupling deck in the channel bench, design runs of 2026-12-23 (deck as committed in 33a62fd) |
+| change of the 2 pC from counter activity through the package path | <= 0.05 fC | no figure from the revised deck yet (see Counter coupling), unmet | all four | two-copy coupling deck, design runs of 2026-12-24 |
 | packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2456 to 0.2519 V where the sample ran; ff_cold samples 3 and 10 fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI run of commit bc248cd (2026-12-24) |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
@@ -62,22 +62,15 @@ The clean-supply run, the restart check and other inputs are make targets outsid
 
 ### Counter coupling
 
-The counter coupling is measured on one time grid by the two-copy deck (`benches/coupling.sp`, `scripts/coupling.py`). It holds two whole channels, one with VDDD and VSS through the package path and one on a clean logic supply, each with its own references, detector and ADC, fed the same input and clocks. A fast bench clock takes the logic through its reset and settle cycles, then at 20 MHz the deck runs the base capture with its handshake, four quiet clock periods and eight folds, which toggle one to four counter bits. The folds are placed by charge pulses 100 ns apart: the first lifts the output 0.15 V times the corner's Cf from its reset level, to about 0.71 V where the long run folds, and each later one is the corner's packet, so every fold starts from the same level. The difference of the two integrator outputs, read 3 ns before each rising clock edge, gives each kind of event its charge: the base readout, a fold as a fixed part plus a part per toggled bit (least squares over the eight folds), a clock period of the INTEGRATE synchroniser and the capture copy. coupling_fc is their sum over the events of the corner's 2 pC window, an estimate by superposition.
+The counter coupling is measured on one time grid by the two-copy deck (`benches/coupling.sp`, `scripts/coupling.py`). It holds two whole channels, each with its own references, detector, ADC and package path (0.5 Ohm and 1 nH on VDDD and on VSS), fed the same input. The reference copy is the same channel with its counter's fold pin tied to VSS and the fold net loaded by the 37.3 fF of the 13 logic pins that it drives in the active copy (their Liberty capacitance). A fast bench clock (6 ns) takes both copies through reset, settle and the base readout with its handshake, against an ADC that acknowledges in about 25 ns. Then the reference copy's clock stops, and the active copy's runs on at 20 MHz, so after the base readout the two copies differ only in the counter and the INTEGRATE synchroniser. The capture pin of the reference stays connected, because a stopped readout never requests another capture.
 
-`make channel-window-coupling CORNER=tt` (or another corner) runs the deck beside the window's long run, on a core of its own, with Cf and the packet from the bench's spare run and the long run's count and clock periods, and `make channel-coupling` runs the deck alone with the values of tt. The deck is not in CI. Beside the four corners' long runs it slowed them by about 1.35 to 1.4 times in the fresh-clone CI run of commit 33a62fd (the tt long run reached its first stop after 23 minutes against 17 in the CI run of c1d77a0), which would take CI past its 120 minutes, so the row stays listed and its figures come from design runs. The deck runs gear at reltol 1e-4: at 1e-3 the fixed part of a fold scattered by 0.03 to 0.07 fC between folds that toggle the same bits, the Newton tolerance on the output, and read 2.376 fC at tt.
+After four quiet periods, twelve charge pulses fire twelve folds, which toggle one to four counter bits. The first pulse lifts the output 0.15 V times the corner's Cf, to about 0.71 V where the window folds, and each later one is the corner's packet, so every fold starts from the same level. The pulses are placed so that each fold ends at one of twelve phases against the rising clock edge, the evenly spaced quantiles of the window's own fold phases. After the folds, the active copy's INTEGRATE falls and its end request runs up to the end hold edge. The difference of the two integrator outputs, read 3 ns before each rising clock edge, gives each kind of event its charge: the base readout, a fold as a fixed part plus a part per toggled bit (least squares over the twelve folds), a clock period (the slope over the quiet periods) and the end request up to the end hold edge. The sum of these parts over the events of the corner's 2 pC window is an estimate by superposition. Its uncertainty is the fold fit's residual over the square root of the folds fitted, times the window's folds, and coupling_fc is the magnitude of the sum plus twice that uncertainty, so it is an upper estimate. The deck runs gear at reltol 1e-5, because at 1e-4 the folds of the earlier deck scattered by 0.0015 to 0.0023 fC, which over 80 folds is the size of the limit.
 
-| corner (design runs of 2026-12-23, deck as committed in 33a62fd) | fold, fixed | fold, per bit | coupling_fc | CPU | timepoints |
-|---|---|---|---|---|---|
-| tt, 80 folds | +0.00221 fC | -0.00084 fC | 0.044 fC | 3,820 s | 30,851 |
-| ss_hot, 73 folds | -0.00179 fC | +0.00004 fC | 0.125 fC | 3,901 s | 30,606 |
-| ss_cold, 73 folds | -0.00045 fC | -0.00008 fC | 0.045 fC | 3,945 s | 31,254 |
-| ff_cold, 89 folds | +0.00697 fC | -0.00030 fC | 0.568 fC | 4,056 s | 32,866 |
+`make channel-window-coupling CORNER=tt` (or another corner) runs the window's long run and then the deck, with Cf and the packet from the bench's spare run, the fold phases and the pulse-to-fold delay from the long run, and its count and clock periods. `make channel-coupling` runs the deck alone with the values of tt, and `make channel-coupling-floor` runs it as is, at half the maximum step, at reltol 1e-6 and with the copies' roles swapped, and prints the spread. The deck is not in CI, because at the resolution that its row needs it costs more than CI's time (see CPU).
 
-The base readout, the clock periods and the capture copy stay below 0.0002 fC at every corner, so the folds carry the figure. The fresh-clone CI run of commit 33a62fd, which ran the deck beside the long runs and was stopped unfinished, read the same 0.12488 fC at ss_hot and 0.04523 fC at ss_cold, and at ss_hot its long run took 3,937 CPU-s against 3,105 in the CI run of commit c1d77a0 for the same 62,462 timepoints. The limit of 0.05 fC is met at tt and ss_cold and missed at ss_hot and ff_cold, so the row stays listed. These figures come from the circuit before the capture rework (commit c5bde86), which moved phase_gen's bypass and hold timing, and the deck has not been run on it.
+The revised deck ran once at every corner (design runs of 2026-12-24, tt at reltol 1e-4 and 1e-5, the other corners at 1e-4) and gave no figure: each pulse carried only 90 % of its charge, so the second fold was missed and 11 folds followed 12 pulses (see the design failures). The pulses are mended and the deck has not been run again, so the row stays listed. The fold ends that did come at tt sat about 0.5 ns before their target phases. At reltol 1e-4 the first 700 ns of the deck (both copies through the base readout) took 2,101 CPU-s and 19,962 timepoints at tt.
 
-The figure is not yet a stable measurement. With the first pulse at 0.2 V times Cf, so that the folds start near 0.76 V, the same circuit read 0.473 fC at tt and 0.062 fC at ff_cold, and the fold-to-fold charge drifts within a run by more than the toggled bits explain (0.0012 to 0.0127 fC at ff_cold). Its numerical floor, the spread over the deck at half the maximum step, at reltol 1e-5 and with the copies' supplies swapped (`make channel-coupling-floor`), has not been run to its end: the three variants started at tt in the design runs above had not finished when CI took the machine.
-
-A larger damped decoupling of VDDD (100 pF in five branches, 4 Ohm in all, against 20 pF and 10 Ohm) was tried as the circuit fix. With the folds starting near 0.76 V it moved the coupling from 0.473 to 0.373 fC at tt and from 0.131 to 0.012 fC at ss_hot, but from 0.062 to 1.041 fC at ff_cold, so it was not kept (see the design failures).
+The earlier deck, whose reference copy had an ideal logic supply and ground and whose folds met the clock at one phase, read 0.044 fC (tt), 0.125 fC (ss_hot), 0.045 fC (ss_cold) and 0.568 fC (ff_cold) at reltol 1e-4 (design runs of 2026-12-23, deck as committed in 33a62fd). Those figures charge the counter with the analog blocks' own fold current through the package path, and their uncertainty of about 0.05 fC is the size of the limit, so none decides the row. A larger damped decoupling of VDDD (100 pF in five branches, 4 Ohm in all) moved that figure from 0.062 to 1.041 fC at ff_cold with the folds starting near 0.76 V, and was not kept (see the design failures).
 
 ### Captures
 
