@@ -142,7 +142,7 @@ The plan's target for one long run is 35 CPU-minutes (2,100 s). The runs above t
 
 The power bench takes 94 to 117 CPU-s at tt (2,813 timepoints), within its 10 CPU-minutes.
 
-CI runs the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, and the short benches, about 8 CPU-hours for the specification's configuration and 9 for both (an estimate from the runs above and the benches' earlier CI times). The fresh-clone CI run of commit bc248cd took 4,737 s in all, with nothing else on the machine: 4,735 s for the specification's configuration, and 3,704 s for the block configuration, which started 1,031 s in, beside the long runs. The packet bench ran first, for about 17 minutes, and the ff_cold long run then set the critical path at about 62 minutes. The run of commit c1d77a0 before the capture rework took 5,584 s, with the block configuration after the other one. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. With the coupling deck beside each long run, its long runs took about 1.35 to 1.4 times as long and CI took longer than this session could wait, so the deck was taken out of CI again (fresh-clone CI run of commit 33a62fd, stopped unfinished).
+CI runs one configuration, `signoff/boostfold.toml`, with the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, the capture benches, the short benches and the start-up bench, each once, with signoff's job count at the machine's cores. Before the block rows joined it, the fresh-clone CI run of commit bc248cd took 4,737 s with the block configuration on four more cores beside it: the packet bench ran first, for about 17 minutes, and the ff_cold long run then set the critical path at about 62 minutes. The present arrangement has not yet been timed by a CI run to its end. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. The coupling deck at reltol 1e-5 is not in CI, because after each long run it would more than double the critical path.
 
 The block budgets of the plan, the cases of the design review and the start-up rows stand in `signoff/boostfold.toml` beside the specification's rows, so that one scheduler keeps every bench on the machine's cores and every bench runs once. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at an end of the output span (71.2 dB at tt and 60.7 dB at ss_hot against 78 dB), and the capture near a fold at 50 nA (see Captures). The start-up bench ramps VDDA, the references and IBIAS from zero over 10 us and over 1 us, and 40 us later every bias, cascode, replica and booster node of the bias block, the OTA and the residue buffer is within 1 mV of its operating point at every corner (doc/crossings.rst). The residue buffer's bias is the slowest to settle, so a first window must start about 25 us after the supply is up. Each block's shortest bench also ran once at the crossings of supply, temperature and process (doc/crossings.rst, `benches/crossings.toml`), where every row but the OTA's gain and gm is met. Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.52 % at every corner (capture_windows bench, fresh-clone CI run of commit bc248cd). `signoff/pending` lists every open item with its reason.
 
