@@ -40,7 +40,7 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, wit
 | static power, idle channel with CLK running | <= 300 uW | 296.44 uW | tt | power bench, design run of 2026-12-23, commit 6eb9990 |
 | supply ripple, referred to the input | <= 0.05 fC | 0.158 to 0.419 fC (worst at ss_hot), unmet | all four | fresh-clone CI run of commit bc248cd (2026-12-24) |
 | change of the 2 pC from counter activity through the package path | <= 0.05 fC | no figure from the revised deck yet (see Counter coupling), unmet | all four | two-copy coupling deck, design runs of 2026-12-24 |
-| packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.2456 to 0.2519 V where the sample ran; ff_cold samples 3 and 10 fail their operating point and ff_cold sample 9 reads -0.297 V, unmet | all four | fresh-clone CI run of commit bc248cd (2026-12-24) |
+| packet over Cf, 10 mismatch samples a corner | 0.2425 to 0.2575 V | 0.24581 to 0.25256 V in the 38 samples that ran; ff_cold sample 10 and ss_cold sample 8 fail their operating point, unmet | all four | fresh-clone CI run of commit 42fe246 (2026-12-24) |
 | INL, dynamic range, model agreement | | the model is not built | | |
 
 ### Whole channel
