@@ -46,7 +46,8 @@ cpad_rst rst_n 0 0.2p
 rint int_src integrate 50
 cpad_int integrate 0 0.2p
 
-* ADC: acknowledges about 100 ns after a request
+* ADC: acknowledges as a 100 ns RC reaches half the logic supply, 100 ns x ln 2 = 69 ns after a
+* request
 * Both behavioural sources are smooth, since a step in a B source stops the transient.
 back_rc ack_rc 0 v = {vddd} / (1 + exp(-(v(sample_req) - {vddd/2}) * 40))
 rack_rc ack_rc ack_slow 100k

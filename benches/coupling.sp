@@ -94,7 +94,8 @@ cdet2 in2 0 2p
 ileak2 in2 0 1n
 .include $PULSES
 
-* ADC of each copy: acknowledges about 25 ns after a request, within the fast clock cycles
+* ADC of each copy: acknowledges as a 20 ns RC reaches half the logic supply, 20 ns x ln 2 = 14 ns
+* after a request, within the fast clock cycles
 back_rc1 ack_rc1 0 v = {vddd} / (1 + exp(-(v(sample_req1) - {vddd/2}) * 40))
 rack_rc1 ack_rc1 ack_slow1 20k
 cack_rc1 ack_slow1 0 1p

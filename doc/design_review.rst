@@ -389,3 +389,21 @@ were run with one change each. The revised plan (Counter coupling, CPU) was then
      - The deck is not in the CI bench. In the window_coupling case it runs after the long run,
        whose figures are printed before it starts.
      - ``make channel-window-coupling``; pending row ``counter_coupling``
+
+Finding of the review of the ADC handshake
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 36
+     - No document gave how long the ADC must sample RES before SAMPLE_ACK.
+     - reconstruction row, for a shorter sampling time
+     - The README (Ports) requires at least 100 ns.
+     - capture rows, acknowledge 100 ns after the request

@@ -81,7 +81,7 @@ A capture holds the residue and copies the count while folds go on (see Ports). 
 | output peak from the request to the end of the served fold | <= 0.74 V | 0.718 V | 0.725 V | 0.723 V | 0.714 V |
 | folds ending with the comparator high after a capture | 0 | 0 | 0 | 0 | 0 |
 | RES excursion over the ADC's sampling window, 6 or 7 folds in the hold | <= 0.1 mV | 0.016 mV | 0.010 mV | 0.008 mV | 0.030 mV |
-| RES at the acknowledge, previous sample 0.4 or 0.9 V, against the preset case | <= 0.1 mV | 0.013 mV | 0.036 mV | 0.014 mV | 0.001 mV |
+| RES at the acknowledge 100 ns after the request, previous sample 0.4 or 0.9 V, against the preset case | <= 0.1 mV | 0.013 mV | 0.036 mV | 0.014 mV | 0.001 mV |
 | bypass falling to hold rising (phase_gen bench) | >= 2 ns | 3.0 ns | 3.6 ns | 3.9 ns | 2.7 ns |
 | hold rising to the first fold served after it (phase_gen bench) | 0.5 to 3 ns | 0.83 ns | 1.34 ns | 1.27 ns | 0.57 ns |
 | capture edge to the nearest end of a fold (phase_gen bench) | >= 3 ns | 14.8 ns | 16.9 ns | 17.3 ns | 13.3 ns |
@@ -193,7 +193,7 @@ OVERFLOW is the ninth bit of the count. OVERLOAD is set when the comparator is s
 
 A capture runs in phase_gen as follows. The hold request lets a fold in flight finish and holds back new triggers. The residue buffer's filter is bypassed from phi1 falling until about 15 ns after phi2, and hold rises about 3 ns after the bypass ends (at least 2 ns), which opens the hold switch. About 1 ns after the hold edge, once the hold switch is off, triggers are served again, so folds go on while the ADC converts the held residue. About 9 ns after the hold edge a separate capture edge copies the count. A fold triggered after the hold edge is still in phi2 then, so no fold ends between the held residue and the copied count. A trigger waits at most the few nanoseconds from the request to the release, and at 0.5 uA a fold catches up 5 fC, so the first fold after a capture, which serves a trigger that may have waited, is exempt from OVERLOAD (fold_logic's EXEMPT_FOLDS = 1). While the integrator is in reset the trigger is blocked too, and for about 67 ns after the reset opens.
 
-The chip's ADC connects its 2 pF sampling capacitor to RES from SAMPLE_REQ until SAMPLE_ACK, with the capacitor still at its previous sample, which is another channel's residue. The residue buffer recovers from that step before the acknowledge (see the capture rows below). The benches model the ADC so (`benches/adc.spice`), and between samples RES drives no capacitor.
+The chip's ADC connects its 2 pF sampling capacitor to RES from SAMPLE_REQ until SAMPLE_ACK, with the capacitor still at its previous sample, which is another channel's residue. The ADC must keep its capacitor on RES for at least 100 ns before it raises SAMPLE_ACK, since the residue buffer needs that long to recover from the step (see the capture rows under Captures). The benches model the ADC so (`benches/adc.spice`), and between samples RES drives no capacitor.
 
 ## Layout of the project
 
