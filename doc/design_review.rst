@@ -406,4 +406,4 @@ Finding of the review of the ADC handshake
      - No document gave how long the ADC must sample RES before SAMPLE_ACK.
      - reconstruction row, for a shorter sampling time
      - The README (Ports) requires at least 100 ns.
-     - capture rows, acknowledge 100 ns after the request
+     - capture_flowing at every corner, acknowledge 100 ns after the request (CI run of 2abcd07)
