@@ -529,3 +529,11 @@ Packet samples fail their operating point (open)
    stepping with rshunt=1e12, KLU, and no nodesets at all did not solve ff_cold sample 10 either
    (design runs of 2026-12-24 on commit 5f57ece). Not fixed yet.
 
+
+Twelve ngspice runs on eight cores in CI
+   In the fresh-clone CI run of commit 29c5f4b, sampled every 2 s, up to twelve ngspice
+   processes ran at once on eight cores. Signoff gives each bench command one core, but the
+   channel bench ran its spare core's packet deck and its residue curve beside the long run, so
+   each of the four channel jobs held two ngspice processes for about five minutes. The channel
+   bench now runs its decks one after another: the start run, the spare core, the residue curve,
+   and then each long run. That run was stopped at the fix, so it gave no figures.

@@ -9,7 +9,6 @@ import subprocess
 import sys
 import time
 from array import array
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -622,12 +621,10 @@ def run_channel(args):
     header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
     began = time.time()
 
+    # One ngspice at a time: signoff gives this command one of the machine's cores.
     write_nodesets(folder, header, netlist)
-    pool = ThreadPoolExecutor(max_workers=len(CASES[args.case]))
-    long_runs = {name: pool.submit(long_run, folder, name, header, netlist, values)
-                 for name, values in CASES[args.case].items()}
 
-    # spare core and residue path, meanwhile
+    # spare core and residue path, before the long runs
     spare = finish(*start(folder, "spare_packet", deck_text(ROOT / "benches/packet.sp", header, netlist)))
     spare = read_values(spare, ["cf_eff_ff", "qpkt_fc", "ratio_v"])
     curve_log = finish(*start(folder, "spare_residue", deck_text(ROOT / "benches/residue_curve.sp", header, netlist)))
@@ -638,9 +635,9 @@ def run_channel(args):
     print(f"qpkt_fc = {spare['qpkt_fc']:.4f}")
 
     results, failures = {}, []
-    for name, future in long_runs.items():
+    for name, params in CASES[args.case].items():
         try:
-            pieces, cost, restarts, stops = future.result()
+            pieces, cost, restarts, stops = long_run(folder, name, header, netlist, params)
         except BenchError as error:
             failures.append(f"{name}: {error}")
             print(f"channel: {name}: {error}", flush=True)
@@ -673,7 +670,6 @@ def run_channel(args):
             print(f"channel: {name}: {error}, so the charge is not reconstructed", flush=True)
             continue
         values["q_rec"] = reconstruct(values["count"], qpkt, cf_eff, values["v_base"], values["v_end"])
-    pool.shutdown()
 
     for name, values in results.items():
         window = values["t_end"] - values["t_base"]
