@@ -381,7 +381,7 @@ were run with one change each. The revised plan (Counter coupling, CPU) was then
      - Every bench runs once, in one configuration, so one scheduler keeps the job count at the
        machine's cores. The packet bench stops after twelve folds. The deck stays a make target,
        because at reltol 1e-5 it costs more than CI's time.
-     - ``.ci/run``'s wall time and the README's CPU table (fresh-clone CI runs of commit 42fe246, 6,039 s, and of commit 2abcd07, 5,817 s; pending row ``ci_wall_time``)
+     - ``.ci/run``'s wall time and the README's CPU table (fresh-clone CI runs of commit 42fe246, 6,039 s, and of commit a7373fe, 5,830 s with at most eight ngspice processes at once; pending row ``ci_wall_time``)
    * - 35
      - A deck inside the channel bench that stops or runs out of time makes the command fail,
        and the corner loses its met count, reconstruction and agreement rows.

@@ -536,4 +536,5 @@ Twelve ngspice runs on eight cores in CI
    channel bench ran its spare core's packet deck and its residue curve beside the long run, so
    each of the four channel jobs held two ngspice processes for about five minutes. The channel
    bench now runs its decks one after another: the start run, the spare core, the residue curve,
-   and then each long run. That run was stopped at the fix, so it gave no figures.
+   and then each long run. That run was stopped at the fix, so it gave no figures. The
+   fresh-clone CI run of commit a7373fe held at most eight at once and took 5,830 s.

@@ -142,7 +142,7 @@ The plan's target for one long run is 35 CPU-minutes (2,100 s). The runs above t
 
 The power bench takes 94 to 117 CPU-s at tt (2,813 timepoints), within its 10 CPU-minutes.
 
-CI runs one configuration, `signoff/boostfold.toml`, with the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, the capture benches, the short benches and the start-up bench, each once, with signoff's job count at the machine's cores. Before the block rows joined it, the fresh-clone CI run of commit bc248cd took 4,737 s with the block configuration on four more cores beside it: the packet bench ran first, for about 17 minutes, and the ff_cold long run then set the critical path at about 62 minutes. The fresh-clone CI run of commit 42fe246, the first in this arrangement, took 6,039 s, 39 s over the 100 minutes that CI must stay within, and is listed as open. Its long runs started 22 minutes in, after the packet bench, took 4,322 to 5,002 CPU-s for the same timepoints as in the run of commit bc248cd, 1.38 times as much a timepoint, and counted 80 / 80, 73 / 73, 73 / 73 and 89 / 88 with errors of 0.099, 0.018, 0.037 and 0.169 % (tt, ss_hot, ss_cold, ff_cold). The fresh-clone CI run of commit 2abcd07 (2026-12-25), in the same arrangement, took 5,817 s; its long runs took 4,027 to 4,674 CPU-s for the same timepoints, with the same counts and errors. With one run on either side of the limit, CI has no room to spare, and its wall time stays listed. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. The coupling deck at reltol 1e-5 is not in CI, because after each long run it would more than double the critical path.
+CI runs one configuration, `signoff/boostfold.toml`, with the channel bench's long run at four corners, the packet bench with 10 mismatch samples at each, the capture benches, the short benches and the start-up bench, each once, with signoff's job count at the machine's cores. Before the block rows joined it, the fresh-clone CI run of commit bc248cd took 4,737 s with the block configuration on four more cores beside it: the packet bench ran first, for about 17 minutes, and the ff_cold long run then set the critical path at about 62 minutes. The fresh-clone CI run of commit 42fe246, the first in this arrangement, took 6,039 s, 39 s over the 100 minutes that CI must stay within, and is listed as open. Its long runs started 22 minutes in, after the packet bench, took 4,322 to 5,002 CPU-s for the same timepoints as in the run of commit bc248cd, 1.38 times as much a timepoint, and counted 80 / 80, 73 / 73, 73 / 73 and 89 / 88 with errors of 0.099, 0.018, 0.037 and 0.169 % (tt, ss_hot, ss_cold, ff_cold). The fresh-clone CI run of commit 2abcd07 (2026-12-25) took 5,817 s, but each channel job ran its spare core's packet deck beside its long run, so up to twelve ngspice processes ran on the eight cores. The channel bench now runs its decks one after another. The fresh-clone CI run of commit a7373fe (2026-12-25) held at most eight at once, sampled every 2 s, and took 5,830 s; its long runs took 3,802 to 4,557 CPU-s for the same timepoints, with the same counts and errors. With one run on either side of the limit, CI has no room to spare, and its wall time stays listed. A 2-core machine cannot hold CI within its 120 minutes, since the four long runs alone need about 140 minutes of wall time there. The coupling deck at reltol 1e-5 is not in CI, because after each long run it would more than double the critical path.
 
 The block budgets of the plan, the cases of the design review and the start-up rows stand in `signoff/boostfold.toml` beside the specification's rows, so that one scheduler keeps every bench on the machine's cores and every bench runs once. All are met except the OTA's transconductance at ss_hot (0.941 mS against 1.0 mS), its open-loop gain at an end of the output span (71.2 dB at tt and 60.7 dB at ss_hot against 78 dB), and the capture near a fold at 50 nA (see Captures). The start-up bench ramps VDDA, the references and IBIAS from zero over 10 us and over 1 us, and 40 us later every bias, cascode, replica and booster node of the bias block, the OTA and the residue buffer is within 1 mV of its operating point at every corner (doc/crossings.rst). The residue buffer's bias is the slowest to settle, so a first window must start about 25 us after the supply is up. Each block's shortest bench also ran once at the crossings of supply, temperature and process (doc/crossings.rst, `benches/crossings.toml`), where every row but the OTA's gain and gm is met. Two consecutive windows of 52.7 and 30.6 fC reconstruct within 0.52 % at every corner (capture_windows bench, fresh-clone CI run of commit bc248cd). `signoff/pending` lists every open item with its reason.
 
