@@ -56,7 +56,7 @@ Droop of 205 uV/us at ff_cold
    38 kOhm to keep the settling time. A full-size dummy over-cancelled the pedestal (+0.77 mV).
 
 Wide PMOS fingers
-   The model gives a higher |Vgs| for fingers wider than about 10 um (0.58 V against 0.46 V at
+   The model gives a higher \|Vgs\| for fingers wider than about 10 um (0.58 V against 0.46 V at
    ss_cold), so every PMOS finger is 10 um or less.
 
 Runaway operating point
